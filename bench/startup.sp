@@ -8,9 +8,9 @@ rload vout 0 120
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vout) v(en) v(xdut.track) v(xdut.tail_sense)
+save v(vout) v(en) v(xdut.xamp.tail) v(xdut.tail_sense)
 tran 2n 40u
-let tail = v(xdut.track) - v(xdut.tail_sense)
+let tail = v(xdut.xamp.tail) - v(xdut.tail_sense)
 set st_from = 0
 set st_peak_from = 0
 set st_to = 40u

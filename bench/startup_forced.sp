@@ -10,9 +10,9 @@ rload vout 0 120
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vout) v(en) v(xdut.track) v(xdut.tail_sense)
+save v(vout) v(en) v(xdut.xamp.tail) v(xdut.tail_sense)
 tran 2n 40u
-let tail = v(xdut.track) - v(xdut.tail_sense)
+let tail = v(xdut.xamp.tail) - v(xdut.tail_sense)
 * Search for the enable edge from just before it, and for the peak from time zero.
 set st_from = 0.9u
 set st_peak_from = 0

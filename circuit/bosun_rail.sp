@@ -6,8 +6,8 @@ xenable vin vss en vref ready ref_soft on_n run_n enable
 xbias vin vss on_n pbias nbias ready bias
 
 * regulation loop
-xamp vin vss ref_soft fb out cc pbias nbias track boost tail_sense run_n error_amp
-xbuffer vin vss out gate pbias boost sense track run_n gate_buffer
+xamp vin vss ref_soft fb out cc pbias nbias boost tail_sense run_n error_amp
+xbuffer vin vss out gate pbias boost sense run_n gate_buffer
 xpass vin gate vout sense pass_device
 xdivider vin vss vout fb trim0 trim1 trim2 trim3 feedback_divider
 
@@ -22,11 +22,10 @@ xw3 out vss cparasitic c=10f
 xw4 fb vss cparasitic c=10f
 xw5 ref_soft vss cparasitic c=10f
 xw6 sense vss cparasitic c=15f
-xw7 track vss cparasitic c=15f
-xw8 boost vss cparasitic c=15f
-xw9 cc vss cparasitic c=5f
-xw10 pbias vss cparasitic c=30f     $ runs to every block
-xw11 nbias vss cparasitic c=20f
-xw12 run_n vss cparasitic c=20f
+xw7 boost vss cparasitic c=15f
+xw8 cc vss cparasitic c=5f
+xw9 pbias vss cparasitic c=30f     $ runs to every block
+xw10 nbias vss cparasitic c=20f
+xw11 run_n vss cparasitic c=20f
 
 .ends bosun_rail

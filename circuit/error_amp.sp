@@ -1,13 +1,13 @@
 * Error amplifier with adaptive tail
-.subckt error_amp vin vss ref fb out cc pbias nbias track boost tail_sense run_n
+.subckt error_amp vin vss ref fb out cc pbias nbias boost tail_sense run_n
 
 * input pair in its own well
 xpair1 d1 ref tail_sense tail_sense sg13_hv_pmos w=8u l=2u ng=2   $ moderate inversion at the 1 uA tail, headroom at a 65 uA tail
 xpair2 d2 fb tail_sense tail_sense sg13_hv_pmos w=8u l=2u ng=2    $ matched to xpair1
 
 * fixed tail and its sense resistor
-xtail track pbias vin vin sg13_hv_pmos w=2u l=2u ng=1   $ one unit source, 1 uA quiescent tail sets the no-load integral zero
-xrsense track tail_sense vss rppd w=1u l=7.6u    $ 2 kOhm, 2 mV at the quiescent tail, 130 mV at five times the capped tail
+xtail tail pbias vin vin sg13_hv_pmos w=2u l=2u ng=1   $ one unit source, 1 uA quiescent tail sets the no-load integral zero
+xrsense tail tail_sense vss rppd w=1u l=7.6u    $ 2 kOhm, 2 mV at the quiescent tail, 130 mV at five times the capped tail
 
 * diode loads
 xload1 d1 d1 vss vss sg13_hv_nmos w=16u l=2u ng=2   $ W/L 4 fingers, saturated from 1 to 80 uA
@@ -25,13 +25,13 @@ xdiode2 p2 p2 vin vin sg13_hv_pmos w=32u l=2u ng=2   $ matched to xdiode1
 xsink1 boost d1 vss vss sg13_hv_nmos w=16u l=2u ng=2      $ sinks I1
 xsource2 boost p2 vin vin sg13_hv_pmos w=32u l=2u ng=2    $ sources I2
 xsub1 boost boost vin vin sg13_hv_pmos w=80u l=2u ng=5   $ carries I1 - I2, five fingers
-xfeed1 track boost vin vin sg13_hv_pmos w=64u l=2u ng=4   $ four of five fingers, B = 0.8
+xfeed1 tail boost vin vin sg13_hv_pmos w=64u l=2u ng=4   $ four of five fingers, B = 0.8
 
 * subtraction for I2 above I1, fb below ref
 xsink2 low d2 vss vss sg13_hv_nmos w=16u l=2u ng=2        $ sinks I2
 xsource1 low p1 vin vin sg13_hv_pmos w=32u l=2u ng=2      $ sources I1
 xsub2 low low vin vin sg13_hv_pmos w=80u l=2u ng=5       $ carries I2 - I1, five fingers
-xfeed2 track low vin vin sg13_hv_pmos w=64u l=2u ng=4     $ four of five fingers, B = 0.8
+xfeed2 tail low vin vin sg13_hv_pmos w=64u l=2u ng=4     $ four of five fingers, B = 0.8
 
 * cascode bias
 xbiasn vbn pbias vin vin sg13_hv_pmos w=2u l=2u ng=1   $ one unit source
@@ -55,7 +55,7 @@ xrunn run run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum inverter
 xhold out run vin vin sg13_hv_pmos w=2u l=0.45u ng=1     $ ties out high while run_n is high
 
 * wire loads
-xw1 track vss cparasitic c=8f
+xw1 tail vss cparasitic c=8f
 xw2 tail_sense vss cparasitic c=8f
 xw3 d1 vss cparasitic c=5f
 xw4 d2 vss cparasitic c=5f

@@ -1,5 +1,5 @@
 * Gate buffer
-.subckt gate_buffer vin vss in gate pbias boost sense track run_n
+.subckt gate_buffer vin vss in gate pbias boost sense run_n
 
 * source follower in its own well
 xfollow vss in gate gate sg13_hv_pmos w=160u l=0.45u ng=16   $ wide for gm near weak inversion up to 500 uA, input capacitance part of C1
@@ -12,10 +12,8 @@ xsensed sense sense vss vss sg13_hv_nmos w=10u l=1u ng=2      $ carries 1/200 of
 xsensem mirror sense vss vss sg13_hv_nmos w=10u l=1u ng=2     $ copies it 1 to 1
 xmirrord mirror mirror vin vin sg13_hv_pmos w=10u l=1u ng=2   $ PMOS diode of the copy
 
-* load-tracked pull-up and tail share
+* load-tracked pull-up
 xtrackup gate mirror vin vin sg13_hv_pmos w=80u l=1u ng=16   $ eight times the sense current keeps the gate pole above the loop crossover
-xtrackt track mirror limit vin sg13_hv_pmos w=5u l=1u ng=1    $ half the sense current into the amplifier tail
-xlimit limit pbias vin vin sg13_hv_pmos w=24u l=2u ng=12   $ caps the tail share at 12 uA so that a full-on pass device cannot latch the amplifier
 
 * release boost
 xboost gate boost vin vin sg13_hv_pmos w=40u l=2u ng=20   $ half the I1 - I2 difference of the amplifier
