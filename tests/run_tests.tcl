@@ -190,6 +190,18 @@ expect current_known {iq_ua 100 0.05}
 expect current_reversed {iq_ua -100 0.05}
 expect_failure current_missing iq_ua
 
+# ringing late in each hold
+expect ringing_first_worst {ripple_mv 10 0.05}
+expect ringing_last_worst {ripple_mv 10 0.05}
+expect_failure ringing_short ripple_mv
+expect_failure ringing_missing ripple_mv
+
+# slew_boost charge after an input step
+expect boost_first_worst {boost_charge_pc 0.8 0.005 boost_up_pc 0.3 0.005 boost_down_pc 0.5 0.005}
+expect boost_last_worst {boost_charge_pc 0.8 0.005 boost_up_pc 0.3 0.005 boost_down_pc 0.5 0.005}
+expect_failure boost_short boost_charge_pc
+expect_failure boost_missing boost_charge_pc
+
 puts "listed misses: [expr {[llength $missed] ? $missed : {none}}]"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
