@@ -32,6 +32,10 @@ xrunn_n1 run_n en_hv runn_x1 vss sg13_hv_nmos w=2u l=0.45u ng=1 $ three in serie
 xrunn_n2 runn_x1 ready_s runn_x2 vss sg13_hv_nmos w=2u l=0.45u ng=1 $ three in series, each as wide as the PMOS
 xrunn_n3 runn_x2 ready vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ three in series, each as wide as the PMOS
 
+* Hold the stack's inner nodes at vin while en is low, so they have a DC path when all three NMOS are off.
+xrunn_h1 runn_x1 en_hv vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum, off and leakage only while en is high
+xrunn_h2 runn_x2 en_hv vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum, off and leakage only while en is high
+
 * run from the ready level
 * Supply this inverter from ready, so the switch stays open at power-up whatever state the logic wakes in.
 xrun_p run run_n ready vin sg13_hv_pmos w=1u l=0.45u ng=1 $ drives only the switch gate
@@ -41,6 +45,7 @@ xrun_n run run_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum inverter
 * Stack the switch, so that with vin at 0 its leakage stays below the hold device's and ref_soft rests near 0 V.
 xswitch_a vref run switch_x vss sg13_hv_nmos w=1u l=0.45u ng=1 $ about 10 kOhm on at slow_cold, small against the resistor
 xswitch_b switch_x run soft_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 $ same as the upper device
+xswitch_t switch_x run_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ grounds the middle node while off, a DC path and better isolation
 xsoft_r soft_mid ref_soft vss rhigh w=0.5u l=73u b=7 $ 1.9 MOhm, with the capacitor 4 us at typical
 xsoft_c ref_soft vss cap_cmim w=36.5u l=36.5u $ 2 pF, forty times the amplifier gate load
 xhold ref_soft run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ leaks more than the stacked switch, still tens of pA at 85 C
