@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STEP_RUN := build/signoff/bosun_rail.sim.load_step/spec/load_step/typical
 
-.PHONY: all plot netlists unit signoff test clean
+.PHONY: all plot netlists unit signoff test crossings clean
 
 all: plot
 
@@ -34,6 +34,10 @@ signoff:
 	exit $$status
 
 test: unit signoff
+
+# each block's shortest testbench at the crossings of the ranges, outside CI
+crossings:
+	SIGNOFF="$(SIGNOFF)" tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build
