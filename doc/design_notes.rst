@@ -126,3 +126,60 @@ the soft start (about 7 us there) had not settled, and the bench reported
 1.46 %. The load windows now start after 50 us, seven time constants at
 slow_cold, and the same state reads 0.16 %. The load-step and trim benches
 were moved to the same start.
+
+Disabled operating point
+------------------------
+
+With en low, the operating point of the whole regulator did not converge at
+slow_cold. Gmin and source stepping both failed, so the regulation, load-step,
+stability, supply-rejection and start-up testbenches started from ngspice's
+transient fallback. While the bias is off, several nodes connect to the rest of
+the circuit only through transistors that are all off. Their voltage is then set
+by femtoampere leakages, and the Newton iteration has almost nothing to hold
+them by.
+
+=========  ===================  ==================================================  ===========================================
+block      node                 why it floats with en low                           DC path
+=========  ===================  ==================================================  ===========================================
+enable     runn_x1, runn_x2     inner nodes of the three series NMOS that pull      minimum PMOS from each node to vin, gated
+                                run_n low, whose gates (en_hv, ready_s, ready)      by en_hv
+                                are all low
+enable     switch_x             middle of the stacked soft-start switch, both       minimum NMOS to vss gated by run_n, which
+                                halves open                                         makes the switch a T-switch
+error_amp  c1, c2               between the copy mirrors and their cascodes,        proposed: minimum NMOS to vss gated by
+                                all off with nbias at 0 V                           run_n
+error_amp  cc                   between the NMOS cascode and the output mirror      as for c1
+error_amp  tail, tail_sense     between the off tail source and the pair, whose     as for c1, on tail
+                                gates sit at 0 V
+=========  ===================  ==================================================  ===========================================
+
+The soft-start capacitor is held by the hold device, the bias core by its
+power-down switches, and the divider's string and tree by the string itself and
+the trim code, so none of them floats. Every added device is off while the
+regulator is enabled, and none carries current while it is disabled.
+
+The enable change alone was not enough at slow_cold. With the error amplifier's
+shunts added as well, the disabled operating point converged by gmin stepping
+at typical and slow_cold and directly at fast_hot, with no transient fallback.
+The amplifier's shunts belong in its own netlist and are not yet in it. A
+slew_boost whose halves are only unbiased while run_n is high would add
+nodes of the same kind, so its inputs and output mirror gates need the same
+treatment.
+
+Amplifier output forced low at fast_hot
+---------------------------------------
+
+The start-up testbench with the amplifier output forced to 0 V reached 2.50 V
+at fast_hot, 3 ns after the start and long before en rises. The initial state
+has out and vout at 0 V with vin already at 3.6 V. The gate buffer's follower
+then holds the gate at 1.7 V against its own hold device, so the pass device
+starts with about 200 mA into the 100 pF load, while the amplifier's 2 um hold
+device needs about 10 ns to lift out. The same race peaks at 1.16 V at typical
+and 0.31 V at slow_cold, below the settled output, so the row holds there.
+
+Because the follower overrides the gate hold while run_n is high, the fix is to
+open the follower's drain while run_n is high, so that the gate hold alone sets
+the gate whatever out does. On a copy of the gate buffer with an NMOS switch
+(40 um) between the follower's drain and vss, gated by the buffer's own run,
+the forced case at fast_hot kept vout below 2 mV. The switch is not yet in the
+gate buffer, and its cost on the load step has not been measured.
