@@ -20,9 +20,9 @@ xcc cc vout cap_cmim w=25.8u l=25.8u
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(tail) v(tail_sense)
+save v(xamp.tail) v(tail_sense)
 tran 5n 30u
-let tail = v(tail) - v(tail_sense)
+let tail = v(xamp.tail) - v(tail_sense)
 set ad_balanced_from = 6u
 set ad_balanced_to = 10u
 set ad_high_from = 16u
