@@ -10,6 +10,7 @@ xamp vin vss ref_soft fb out cc pbias nbias boost tail_sense run_n error_amp
 xbuffer vin vss out gate pbias boost sense run_n gate_buffer
 xpass vin gate vout sense pass_device
 xdivider vin vss vout fb trim0 trim1 trim2 trim3 feedback_divider
+xslew vin vss vout out gate sense pbias nbias run_n slew_boost
 
 * compensation
 xcc cc vout cap_cmim w=31.6u l=31.6u    $ Cc 1.5 pF, top plate on the current buffer input
@@ -27,5 +28,7 @@ xw8 cc vss cparasitic c=5f
 xw9 pbias vss cparasitic c=30f     $ runs to every block
 xw10 nbias vss cparasitic c=20f
 xw11 run_n vss cparasitic c=20f
+xw12 out vss cparasitic c=10f      $ out run to slew_boost
+xw13 sense vss cparasitic c=5f     $ sense tap at slew_boost
 
 .ends bosun_rail
