@@ -16,11 +16,13 @@ xcload vout 0 cap_cmim w=258.2u l=258.2u
 xdut vin vout 0 vref en trim0 trim1 trim2 trim3 fb_amp gate_pass fb gate bosun_rail_probed
 bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.2)
 
-* lower one half into conduction, about 5 uA at its output device
-* The pull-down threshold carries a tenth of the sense current, so its
-* injection grows with the load.
-iinject_down xdut.xslew.down_in 0 {(2.1u + 0.1*iload/200)*(half == 1)}
-iinject_up 0 xdut.xslew.up_in {1.7u*(half == 2)}
+* lower one half into conduction, about 1 uA at its output device
+* The amplifier sources or sinks only one or two uA at light load, so a
+* half held at 5 uA takes the loop out of regulation. The pull-down
+* threshold carries a tenth of the sense current, so its injection grows
+* with the load.
+iinject_down xdut.xslew.down_in 0 {(1.5u + 0.1*iload/200)*(half == 1)}
+iinject_up 0 xdut.xslew.up_in {1.25u*(half == 2)}
 
 * probes at both cuts, x on the driving side
 vprobe_fb fb_amp fb dc 0 ac 0
