@@ -1,5 +1,7 @@
 * Slew boost
 .subckt slew_boost vin vss vout out gate sense pbias nbias run_n
+* No device drives gate yet. A direct gate pull rang inside the falling edge,
+* so the port is kept only for the top level's wiring.
 
 * input gate bias from vss
 xsrc_cg vcg pbias vin vin sg13_hv_pmos w=1u l=2u ng=1          $ half a unit
