@@ -8,13 +8,24 @@ iload vout 0 pwl(0 0 20u 0 20.1u 100u 50u 100u 50.1u 10m 60u 10m 60.1u 100u 70u 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vout) v(xdut.gate) @n.xdut.xbuffer.xtrackup.nsg13_hv_pmos[ids] @n.xdut.xbuffer.xfixed.nsg13_hv_pmos[ids]
+save v(vout) v(xdut.gate) @n.xdut.xpass.xmain.nsg13_hv_pmos[ids] @n.xdut.xbuffer.xtrackup.nsg13_hv_pmos[ids] @n.xdut.xbuffer.xfixed.nsg13_hv_pmos[ids]
 tran 1n 70u
 
 * edges at 50 and 60 us, each held 10 us
 set ls_edges = ( 50u 60u )
 set ls_hold = 10u
+set ls_edge_names = ( fall_deviation_mv rise_deviation_mv )
 .include measure/load_step.ctl
+
+* pass current 20 ns into the falling edge
+let ls_pass = -1
+meas tran ls_pass find @n.xdut.xpass.xmain.nsg13_hv_pmos[ids] at=50.02u
+if ls_pass > 0
+  let pass_20ns_ma = 1000*ls_pass
+  echo "pass_20ns_ma = $&pass_20ns_ma"
+else
+  echo "error: the pass current could not be read"
+end
 
 * gate slew at the start of the release
 let ls_gate_a = -1

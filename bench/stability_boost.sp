@@ -16,13 +16,20 @@ xcload vout 0 cap_cmim w=258.2u l=258.2u
 xdut vin vout 0 vref en trim0 trim1 trim2 trim3 fb_amp gate_pass fb gate bosun_rail_probed
 bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.2)
 
-* lower one half into conduction, about 1 uA at its output device
-* The amplifier sources or sinks only one or two uA at light load, so a
-* half held at 5 uA takes the loop out of regulation. The pull-down
-* threshold carries a tenth of the sense current, so its injection grows
-* with the load.
-iinject_down xdut.xslew.down_in 0 {(1.5u + 0.1*iload/200)*(half == 1)}
-iinject_up 0 xdut.xslew.up_in {1.25u*(half == 2)}
+* hold one half at 5 uA of output current
+* A bench current of 5 uA at out stands in for the half's output, and a slow
+* bench integrator sets the current at the half's input until the half
+* returns exactly that much, which is when fb sits on vref. By estimate the
+* integrator settles in about 10 us and has about 4% of the amplifier's gain at the
+* fb crossover. Half 1 is the pull-down, half 2 the pull-up.
+.param held=5u
+ihold_down 0 xdut.out {held*(half == 1)}
+ihold_up xdut.out 0 {held*(half == 2)}
+bservo 0 servo i=1e-6*(v(fb) - v(vref))*((half == 2) - (half == 1))
+cservo servo 0 4p
+rservo servo 0 1e12
+binject_down xdut.xslew.down_in 0 i=1e-6*max(v(servo), 0)*(half == 1)
+binject_up 0 xdut.xslew.up_in i=1e-6*max(v(servo), 0)*(half == 2)
 
 * probes at both cuts, x on the driving side
 vprobe_fb fb_amp fb dc 0 ac 0
@@ -47,6 +54,8 @@ let sb_down_ua = 1e6*@n.xdut.xslew.xpulldown.nsg13_hv_nmos[ids]
 let sb_up_ua = 1e6*@n.xdut.xslew.xpullup.nsg13_hv_pmos[ids]
 echo "pulldown_ua = $&sb_down_ua"
 echo "pullup_ua = $&sb_up_ua"
+let sb_inject_ua = v(servo)
+echo "inject_ua = $&sb_inject_ua"
 set vout_dc = "$&vout_dc"
 
 * cut at fb

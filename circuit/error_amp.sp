@@ -2,12 +2,12 @@
 .subckt error_amp vin vss ref fb out cc pbias nbias boost tail_sense run_n
 
 * input pair in its own well
-xpair1 d1 ref tail_sense tail_sense sg13_hv_pmos w=8u l=2u ng=2   $ moderate inversion at the 1 uA tail, headroom at a 65 uA tail
+xpair1 d1 ref tail_sense tail_sense sg13_hv_pmos w=8u l=2u ng=2   $ weak inversion at the 2 uA tail for a low offset, headroom at five times that
 xpair2 d2 fb tail_sense tail_sense sg13_hv_pmos w=8u l=2u ng=2    $ matched to xpair1
 
 * fixed tail and its sense resistor
-xtail tail pbias vin vin sg13_hv_pmos w=2u l=2u ng=1   $ one unit source, 1 uA quiescent tail sets the no-load integral zero
-xrsense tail tail_sense vss rppd w=1u l=7.6u    $ 2 kOhm, 2 mV at the quiescent tail, 130 mV at five times the capped tail
+xtail tail pbias vin vin sg13_hv_pmos w=4u l=2u ng=2   $ two unit sources, 2 uA doubles the release slew of out, Cc holds the integral zero
+xrsense tail tail_sense vss rppd w=1u l=7.6u    $ 2 kOhm, 4 mV at the quiescent tail, 20 mV at five times it
 
 * diode loads
 xload1 d1 d1 vss vss sg13_hv_nmos w=16u l=2u ng=2   $ W/L 4 fingers, saturated from 1 to 80 uA
@@ -15,9 +15,9 @@ xload2 d2 d2 vss vss sg13_hv_nmos w=16u l=2u ng=2   $ matched to xload1
 
 * copies of I1 and I2
 xcopy1p c1 d1 vss vss sg13_hv_nmos w=16u l=2u ng=2   $ I1 into the I1 PMOS diode
-xcasc1 p1 vbn c1 vss sg13_hv_nmos w=24u l=0.45u ng=6    $ same current density and drain voltage as xoutn, cancels its output conductance
+xcasc1 p1 vbn c1 vss sg13_hv_nmos w=12u l=0.45u ng=3    $ one ninth of xcasn at one ninth of its current, so c1 sits at the drain voltage of xoutn
 xcopy2p c2 d2 vss vss sg13_hv_nmos w=16u l=2u ng=2   $ I2 into the I2 PMOS diode
-xcasc2 p2 vbn c2 vss sg13_hv_nmos w=24u l=0.45u ng=6    $ matched to xcasc1
+xcasc2 p2 vbn c2 vss sg13_hv_nmos w=12u l=0.45u ng=3    $ matched to xcasc1
 xdiode1 p1 p1 vin vin sg13_hv_pmos w=32u l=2u ng=2   $ W/L 8 fingers, saturated from 1 to 80 uA
 xdiode2 p2 p2 vin vin sg13_hv_pmos w=32u l=2u ng=2   $ matched to xdiode1
 
@@ -39,20 +39,29 @@ xstackn vbn vbn vss vss sg13_hv_nmos w=1u l=5u ng=1    $ long diode puts the NMO
 xbiasp vbp nbias vss vss sg13_hv_nmos w=1u l=2u ng=1   $ one unit sink
 xstackp vbp vbp vin vin sg13_hv_pmos w=1u l=8u ng=1    $ long diode puts the PMOS cascode gate near vin - 1.3 V
 
-* output stage, gain 1, cascodes biased at 5 I
-* Cross-coupled copies add 2 I1 + 2 I2 to both branches, so the cascodes run
-* at 5 I for a low Cc input impedance while the integral gain stays at 1.
-xoutp op p1 vin vin sg13_hv_pmos w=96u l=2u ng=6        $ 3 I1
-xmixp op p2 vin vin sg13_hv_pmos w=64u l=2u ng=4        $ 2 I2, cancels xmixn at out
-xcasp out vbp op vin sg13_hv_pmos w=16u l=0.45u ng=4    $ wide cascode, low saturation voltage up to 160 uA
-xcasn out vbn cc vss sg13_hv_nmos w=120u l=0.45u ng=30   $ current buffer for Cc, weak inversion up to 150 uA for a low input impedance
-xoutn cc d2 vss vss sg13_hv_nmos w=48u l=2u ng=6        $ 3 I2
-xmixn cc d1 vss vss sg13_hv_nmos w=32u l=2u ng=4        $ 2 I1, cancels xmixp at out
+* output stage, gain 1, cascodes biased at 9 I
+* Cross-coupled copies add 4 I1 + 4 I2 to both branches. The cascodes run at
+* 9 I, which raises the current buffer's pole gm/Cc and with it the 10 mA
+* margin, while the integral gain stays at 1.
+xoutp op p1 vin vin sg13_hv_pmos w=160u l=2u ng=10     $ 5 I1, ten fingers of half a diode
+xmixp op p2 vin vin sg13_hv_pmos w=128u l=2u ng=8      $ 4 I2, cancels xmixn at out
+xcasp out vbp op vin sg13_hv_pmos w=16u l=0.45u ng=4    $ wide cascode, low saturation voltage up to the 50 uA of full imbalance
+xcasn out vbn cc vss sg13_hv_nmos w=108u l=0.45u ng=27   $ current buffer for Cc in weak inversion, nine times xcasc1
+xoutn cc d2 vss vss sg13_hv_nmos w=80u l=2u ng=10      $ 5 I2
+xmixn cc d1 vss vss sg13_hv_nmos w=64u l=2u ng=8       $ 4 I1, cancels xmixp at out
 
 * hold out at vin while off
 xrunp run run_n vin vin sg13_hv_pmos w=1u l=0.45u ng=1   $ minimum inverter
 xrunn run run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum inverter
 xhold out run vin vin sg13_hv_pmos w=2u l=0.45u ng=1     $ ties out high while run_n is high
+
+* discharge the inner nodes while off
+* With nbias and pbias at 0 V these nodes connect only through devices that
+* are off, so the disabled operating point has no DC solution without them.
+xshunt1 c1 run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum, off while running
+xshunt2 c2 run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum, off while running
+xshunt3 cc run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum, off while running
+xshunt4 tail run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum, off while running
 
 * wire loads
 xw1 tail vss cparasitic c=8f

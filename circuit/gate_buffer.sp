@@ -2,7 +2,13 @@
 .subckt gate_buffer vin vss in gate pbias boost sense run_n
 
 * source follower in its own well
-xfollow vss in gate gate sg13_hv_pmos w=160u l=0.45u ng=16   $ wide for gm near weak inversion up to 500 uA, input capacitance part of C1
+xfollow follow_drain in gate gate sg13_hv_pmos w=160u l=0.45u ng=16   $ wide for gm near weak inversion up to 500 uA, input capacitance part of C1
+
+* open the follower while off
+* Otherwise the follower overrides the gate hold whenever out starts low, and
+* the pass device turns on before the regulator is enabled.
+xfollow_on follow_drain run vss vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 50 mV at the 500 uA follower current
+xfollow_off follow_drain run vin vin sg13_hv_pmos w=1u l=0.45u ng=1   $ minimum, gives the open drain a DC path
 
 * fixed pull-up
 xfixed gate pbias vin vin sg13_hv_pmos w=48u l=2u ng=24   $ 24 unit sources keep the gate pole above 20 MHz at no load

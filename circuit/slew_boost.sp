@@ -1,6 +1,6 @@
 * Slew boost
 .subckt slew_boost vin vss vout out gate sense pbias nbias run_n
-* No device drives gate yet. A direct gate pull rang inside the falling edge,
+* No device drives gate. A direct gate pull rang inside the falling edge,
 * so the port is kept only for the top level's wiring.
 
 * input gate bias from vss
@@ -12,7 +12,7 @@ xcvcg vcg vss cap_cmim w=8u l=8u                               $ 0.1 pF holds th
 * pull-down input
 * The PMOS common gate takes the rising part of vout, so a rebound does not
 * leave xin_down cut off while Cd recharges.
-xcdown vout down_in cap_cmim w=18.3u l=18.3u                   $ Cd 0.5 pF, fires above about 1.5 mV/ns, well above the no-load decay
+xcdown vout down_in cap_cmim w=25.8u l=25.8u                   $ Cd 1 pF, kick N Cd / C(out) near 3.4 with the 2.2 pF Cff, fires above about 0.8 mV/ns
 xin_down d_down vcg down_in vss sg13_hv_nmos w=3u l=1u ng=1    $ idle 1.4 uA near weak inversion
 xsink_down vss vss down_in down_in sg13_hv_pmos w=6u l=1u ng=1 $ class AB partner of xin_down
 
@@ -44,7 +44,7 @@ xoff_down x_down run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * pull-up input
 * Both gates come from the vss stack, so an input droop does not fire it.
-xcup vout up_in cap_cmim w=18.3u l=18.3u                       $ Cd 0.5 pF
+xcup vout up_in cap_cmim w=25.8u l=25.8u                       $ Cd 1 pF, as xcdown
 xsrc_up vin vcg up_in vss sg13_hv_nmos w=2u l=1u ng=1          $ idle 1 uA, class AB partner of xin_up
 xin_up d_up vss up_in up_in sg13_hv_pmos w=4u l=1u ng=1
 
@@ -54,12 +54,12 @@ xdiode_up d_up d_up vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xclamp_up vin hold_up d_up vss sg13_hv_nmos w=4u l=1u ng=1
 xrepd_up rep_up rep_up vss vss sg13_hv_nmos w=100u l=0.5u ng=10     $ 100 times xdiode_up
 xrepc_up hold_up hold_up rep_up vss sg13_hv_nmos w=1.6u l=2u ng=1   $ half the current density of xclamp_up
-xrepi_up hold_up pbias vin vin sg13_hv_pmos w=1u l=20u ng=1         $ about 0.05 uA
+xrepi_up hold_up pbias vin vin sg13_hv_pmos w=1u l=40u ng=1         $ about 0.025 uA, halves the rectifier idle for the wider xpullup
 
-* pull-up output, gain 16
+* pull-up output, gain 32
 xcopy_up y_up d_up vss vss sg13_hv_nmos w=4u l=0.5u ng=2            $ gain 4
 xmirror_up y_up y_up vin vin sg13_hv_pmos w=4u l=0.45u ng=2
-xpullup out y_up vin vin sg13_hv_pmos w=16u l=0.45u ng=4            $ gain 4
+xpullup out y_up vin vin sg13_hv_pmos w=32u l=0.45u ng=8            $ gain 8, the release binds at 10 mA
 xoff_up y_up run vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 
 * run inverter

@@ -38,24 +38,36 @@ Blocks
        hysteresis) so that ready rises only when the core runs and vin is
        above about 1.8 to 2.2 V.
    * - error_amp
-     - vin vss ref fb out cc pbias nbias track boost tail_sense run_n
+     - vin vss ref fb out cc pbias nbias boost tail_sense run_n
      - PMOS pair (8u/2u, two fingers, own well) with NMOS diode loads. Tail is
-       1 uA fixed, plus the current entering at track, plus 0.8 times the
-       difference of the pair's currents from two current-subtraction mirrors.
-       track is the tail summing node, and a 2 kOhm rppd from track to
-       tail_sense (the pair's common source) carries the whole tail. boost is
-       the gate of the subtraction diode that conducts when fb is above ref.
-       Output stage: the current into out is I1 - I2, but cross-coupled copies
-       add 2 (I1 + I2) to both branches, so each cascode carries 5 I. The
-       NMOS cascode's source is cc, where Cc lands. NMOS copies are cascoded
-       to match drain voltages. A PMOS ties out to vin while run_n is high.
+       2 uA fixed plus 0.8 times the difference of the pair's currents from
+       two current-subtraction mirrors, and nothing else. A 2 kOhm rppd from
+       the tail node to tail_sense (the pair's common source) carries the
+       whole tail. boost is the gate of the subtraction diode that conducts
+       when fb is above ref. Output stage: the current into out is I1 - I2,
+       but cross-coupled copies add 4 (I1 + I2) to both branches, so each
+       cascode carries 9 I. The NMOS cascode's source is cc, where Cc lands.
+       NMOS copies are cascoded at the same current density to match drain
+       voltages. A PMOS ties out to vin while run_n is high, and minimum
+       NMOS shunts hold the inner nodes at vss.
    * - gate_buffer
-     - vin vss in gate pbias boost sense track run_n
-     - PMOS source follower (160u/0.45u, own well) from in to gate. Pull-up:
-       24 uA fixed, plus eight times the sense current, plus a PMOS on boost
-       (half the subtraction current). Half the sense current goes to track,
-       capped at 12 uA by a pbias source in series. A PMOS ties gate to vin
+     - vin vss in gate pbias boost sense run_n
+     - PMOS source follower (160u/0.45u, own well) from in to gate, whose
+       drain reaches vss through an NMOS switch that is open while run_n is
+       high. Pull-up: 24 uA fixed, plus eight times the sense current, plus a
+       PMOS on boost (half the subtraction current). A PMOS ties gate to vin
        while run_n is high.
+   * - slew_boost
+     - vin vss vout out gate sense pbias nbias run_n
+     - Two AC-coupled class-B current amplifiers from vout into out. Each has
+       a 1 pF cap_cmim into a class-AB common-gate input (idle about 1.4 uA),
+       a threshold near 1.6 times the idle current, and a rectifier held just
+       below conduction by a replica. The pull-down half (gain 8) fires on a
+       falling vout, and a filtered tenth of the sense current (0.5 us) raises
+       its threshold with the load. The pull-up half (gain 32) fires on a
+       rising vout, and its common-gate bias is referred to vss so that an
+       input droop does not fire it. Both output mirrors are held off while
+       run_n is high. The gate port carries no device.
    * - pass_device
      - vin gate vout sense
      - sg13_hv_pmos, L = 0.45 um, 199 fingers of 15 um to vout and one finger
@@ -73,17 +85,18 @@ Operation
 With en low the bias is off and run_n holds out and the gate at vin. When en
 rises the bias starts, and ready rises once the core runs and vin is high
 enough. run_n then falls and ref_soft ramps to vref. In regulation the loop is
-vout, divider, fb, pair, out, follower, gate, pass device. Cc makes a fast
-proportional path from vout to out with gain Cc / C(out), about 1.3. The
-pair's integral path has its zero at 0.5 gm1 K / Cc. The sense current raises
-the follower pull-up and the tail with the load.
+vout, divider, fb, pair, out, follower, gate, pass device. Cc (2 pF) makes a
+fast proportional path from vout to out with gain Cc / C(out), about 0.85,
+with Cff at 2.2 pF. The pair's integral path has its zero at 0.5 gm1 K / Cc.
+The sense current raises the follower pull-up with the load.
 
-Budgets as simulated at typical
--------------------------------
+On a fast load edge slew_boost's current adds to the loop. The charge that it
+leaves on out holds after the edge, and the linear loop then removes the
+remaining error. Between edges both halves idle below their thresholds and
+add almost nothing to the loop gain.
+
+Budgets as simulated
+--------------------
 
 The figures are from the schematic, in the full sign-off run named in the
-README. Quiescent current is 66 uA at no load (limit 100). The phase margin at
-the gate cut is 55, 76, 62, 52, 47 and 45 degrees at 0, 0.1, 0.3, 1, 3 and
-10 mA, and the fb cut gives no figure from 0.1 to 3 mA (design review R12).
-Supply rejection is 47 dB at 100 kHz and 10 mA. Start-up to 90% takes 9.6 us.
-The load step deviates by 369 mV against a 150 mV limit.
+README, where each row's worst corner is given.

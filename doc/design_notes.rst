@@ -158,13 +158,21 @@ power-down switches, and the divider's string and tree by the string itself and
 the trim code, so none of them floats. Every added device is off while the
 regulator is enabled, and none carries current while it is disabled.
 
-The enable change alone was not enough at slow_cold. With the error amplifier's
-shunts added as well, the disabled operating point converged by gmin stepping
-at typical and slow_cold and directly at fast_hot, with no transient fallback.
-The amplifier's shunts belong in its own netlist and are not yet in it. A
-slew_boost whose halves are only unbiased while run_n is high would add
-nodes of the same kind, so its inputs and output mirror gates need the same
-treatment.
+The enable change alone was not enough at slow_cold. The error amplifier now
+has the same minimum NMOS shunts on c1, c2, cc and tail, gated by run_n, and
+on a copy of the regulator without slew_boost the disabled operating point then
+converged by gmin stepping at typical and slow_cold and directly at fast_hot,
+with no transient fallback. slew_boost ties both output mirror gates to their
+rails while run_n is high, and the gate buffer gives the follower's open drain
+a path to vin (see below).
+
+In the whole regulator with slew_boost, the load_step bench's operating point
+now converges by gmin stepping at typical and fast_hot. At slow_cold gmin and
+source stepping still fail and ngspice falls back to the transient operating
+point, which then finishes. The node that floats there has not been found.
+Every node of slew_boost reaches a rail through a diode or a switch while
+run_n is high, so the search starts with the devices that leak least at
+-20 C.
 
 Amplifier output forced low at fast_hot
 ---------------------------------------
@@ -179,7 +187,75 @@ and 0.31 V at slow_cold, below the settled output, so the row holds there.
 
 Because the follower overrides the gate hold while run_n is high, the fix is to
 open the follower's drain while run_n is high, so that the gate hold alone sets
-the gate whatever out does. On a copy of the gate buffer with an NMOS switch
-(40 um) between the follower's drain and vss, gated by the buffer's own run,
-the forced case at fast_hot kept vout below 2 mV. The switch is not yet in the
-gate buffer, and its cost on the load step has not been measured.
+the gate whatever out does. The gate buffer now has an NMOS
+switch (40 um) between the follower's drain and vss, gated by the buffer's own
+run, and a minimum PMOS that ties the open drain to vin. The forced case at
+fast_hot then peaks at 1.18 V (startup_forced, schematic).
+
+Filtered follower pull-up
+-------------------------
+
+A 0.3 us RC filter (600 kOhm rhigh, 0.5 pF) on the gate of the follower's
+tracked pull-up held the follower's current through the load edge, so that out
+would travel only as far as the gate. The loop then rang inside the falling
+edge with a 35 ns period, between 0.8 and 1.26 V. The tracked pull-up is a fast
+local feedback around the gate that holds the gate pole up while the pass
+device's gm rises, and the filter removed it during the edge. The filter was
+removed, and slew_boost supplies the extra charge on out instead.
+
+slew_boost threshold and gain
+-----------------------------
+
+With Cd at 1 pF and a threshold only 0.5 uA above the input's idle current,
+the pull-down half fired on the 1.3 mV/ns decay of vout with the pass device
+off, and the two halves then drove each other between 0.3 and 2.9 V. An output
+gain of 20 with a first response at 24 ns rang with the pass current swinging
+from 0 to 11 mA. The threshold now sits near 1.6 times the idle current, and
+the output gains were first cut to 8 and 16. Once Cff was raised to 2.2 pF for
+the phase margin, C(out) doubled and the same gains gave 442 mV, so Cd went to
+1 pF on both halves and the pull-up gain to 32.
+
+slew_boost rectifier nodes
+--------------------------
+
+With L = 4 um devices the rectifier node of the pull-down half carried 54 fF
+and needed about 20 ns to slew 0.6 V. The rectifier and copy devices are now
+L = 0.5 um, and the first output comes about 14 ns into the edge. A class-A
+input also stayed cut off after a rebound until its sink recharged Cd, so the
+pull-down missed the second dip of the falling edge. A PMOS common-gate
+partner on the input makes it class AB.
+
+slew_boost load schedule
+------------------------
+
+A sense-controlled shunt on the pull-down input moved the input node by
+0.24 V during the edge and used up the signal current, so the second half of
+the falling edge got no kick. The load share now raises the pull-down
+threshold instead. Unfiltered, it held the pull-down off through the second
+half of the falling edge (358 mV), and without it the pull-down fired through
+the release (435 mV). Through a 0.5 us filter the threshold is still high
+during the release that follows a long 10 mA load and still low during the
+falling edge that follows a light load.
+
+slew_boost idle current into out
+--------------------------------
+
+With the rectifier idling at 2.4 nA, the short pull-down output device, with
+2 V across it against the diode's 0.4 V, idled at 150 nA and moved vout by
+20 mV. The replica clamp now holds each rectifier at 0.1 to 0.4 nA. When the
+pull-up output was widened to gain 32, the halves no longer balanced and
+22 nA flowed into out at typical. Halving the pull-up replica current brought
+it back to 1.4 nA (slew_boost bench, typical, no mismatch).
+
+slew_boost held in conduction
+-----------------------------
+
+Held at 5 uA by a fixed bench current into its input, either half took the
+loop out of regulation, because the amplifier sources or sinks only a few uA
+at light load. The stability_boost bench therefore places a 5 uA current at
+out in place of the half's output, and a slow bench integrator sets the
+input current until the half returns exactly that much. At typical and
+0.1 mA this gave 21 degrees with the pull-down half conducting and an
+unstable loop with the pull-up half (stability_boost, schematic). A
+conducting half adds N Cd / C(out) to the fast path's gain, and the design has
+not yet been given the firing-state budget that the plan asks for.

@@ -5,7 +5,9 @@ The architecture was reviewed before any circuit was drawn, by reading and
 hand calculation only. A second reading of the same plan added the case R8.
 After the first netlist changed the plan, the architecture as built
 (``doc/architecture.rst``) was reviewed again the same way, which gave R9 to
-R14.
+R14. The first measured load step changed the architecture once more (the
+slew_boost block and a tail with no load share), and that revision was
+reviewed by reading and hand calculation, which gave R15 to R19.
 Each finding below gives the case that fails, how serious it is, what the
 design does about it, and the bench or row that shows it. The figures come
 from the schematic runs named in the README.
@@ -103,8 +105,11 @@ from the schematic runs named in the README.
        0.52 V where the gate travels 0.31 V. With Cc / C(out) of 1.3 that
        alone is about 400 mV.
      - Blocks load-step deviation
-     - Open. A smaller or filtered sense share in the pull-up, with a larger
-       Cc / C(out), is the next attempt.
+     - Open. A filter on the tracked pull-up and a wider follower both held
+       the source-gate voltage better but cost 5 to 40 degrees at 10 mA,
+       because the tracked pull-up is what holds the gate pole up
+       (``doc/phase_margin_attempts.rst``). slew_boost supplies the extra
+       charge on out instead.
      - Row ``load_step_deviation``, ``doc/load_step_attempts.rst``
    * - R11
      - 223 equal units would give a 0.9% trim step.
@@ -119,19 +124,19 @@ from the schematic runs named in the README.
        it into a load-dependent offset. With fb held, the same path is a
        positive loop at DC.
      - Risks trimmed accuracy and phase margin
-     - Open. Where the loop is positive, the fb cut of the stability bench
-       has a right-half-plane pole and gives no figure, so the phase margin
-       row has none at 10 of 15 points. Three attempts are recorded in
-       ``doc/phase_margin_attempts.rst``. A tail whose DC current does not
-       follow the load needs another release path and has not been tried.
-     - Rows ``phase_margin`` and ``trimmed_accuracy`` with 30 mismatch samples
+     - The tail is the fixed I0 (now 2 uA) plus B times the pair's
+       difference, and takes no load share. The release that the share
+       used to speed up is now slew_boost's pull-up half.
+     - Rows ``phase_margin`` (fb cut at every point) and
+       ``trimmed_accuracy`` with 30 mismatch samples
    * - R13
      - The gate-cut margin falls to 45.1 degrees at 10 mA at typical and to
        39.8 degrees at fast_hot, which leaves no room for mismatch or
        extraction.
      - Risks phase margin
-     - Open. A stronger tracked pull-up raised the fast loop's crossover with
-       the gate pole and lowered the margin (``doc/phase_margin_attempts.rst``).
+     - The output cascodes run at 9 I, which raises the current buffer's
+       pole gm / Cc, and k = Cc / C(out) is lowered to about 0.85 (Cc 2 pF,
+       Cff 2.2 pF).
      - Row ``phase_margin`` at every corner
    * - R14
      - When en falls, the bias may stop before run_n ties the gate, and the
@@ -140,3 +145,57 @@ from the schematic runs named in the README.
      - Weakens the verification
      - A disable at 10 mA is now a project row.
      - Project row ``disable_overshoot``
+   * - R15
+     - While one half of slew_boost fires, its gain N Cd / C(out) adds to
+       the fast path's k behind the input pole, so the loop crosses at 40 to
+       750 MHz over the load range against gate poles of 45 to 350 MHz. A
+       ripple of a few millivolts then refires the other half, a limit cycle
+       at 10 mA.
+     - Blocks load-step settling and deviation
+     - The pull-down half's threshold carries a filtered tenth of the sense
+       current, so it fires less as the load grows, and its output gain is
+       8. Neither half drives the gate, because a direct gate pull rang
+       inside the falling edge.
+     - Project row ``ringing`` (1 mA steps with 10 ns edges around 1 and
+       10 mA) at every corner, row ``load_step_settling``
+   * - R16
+     - An input idling at 1 to 2 uA reaches twice its idle current only
+       after vout has fallen 24 mV, and an output mirror that starts from
+       its rail needs another 7 ns, so the first output comes 14 ns into the
+       edge with vout 100 mV down.
+     - Risks load-step deviation
+     - Each output mirror is held just below conduction by a replica, and
+       the threshold sits at about 1.6 times the input's idle current. The
+       first output still comes about 15 ns into the edge, so the pass
+       current 20 ns in stays short of the plan's 1.8 mA.
+     - Row ``load_step_deviation`` at every corner, with the pass current
+       20 ns into the falling edge printed by the load_step bench, and
+       ``t_on_ns`` of the slew_boost bench
+   * - R17
+     - With a vin-referenced common-gate bias, a 0.3 V input droop in 100 ns
+       at 10 mA fires the pull-up half while Cd holds its source at vout, and
+       vout falls by about 150 mV.
+     - Risks function
+     - The pull-up half's common-gate device is biased from a stack
+       referred to vss.
+     - Project row ``line_step_deviation`` at 0.1 and 10 mA, every corner,
+       which also prints slew_boost's charge into out
+   * - R18
+     - The AC analysis linearises slew_boost at idle, where its output
+       devices are off, so a margin with the block in place says nothing of
+       the firing state.
+     - Weakens the verification
+     - The stability_boost bench holds one half's output at 5 uA with a slow
+       bench integrator on its input. Open: with a half conducting, the
+       margin at light load is far below 45 degrees, because the firing
+       state's gain has not been budgeted yet.
+     - Project row ``phase_margin_boost`` at five loads and each half, at
+       typical; the other corners are listed as open
+   * - R19
+     - A static current into out becomes an output offset through the
+       pair's 14 uS: 25 nA moves vout by 0.3%.
+     - Risks trimmed accuracy
+     - Each rectifier idles at 0.1 to 0.4 nA, set by a replica, so each
+       output idles at a few nA and the two halves balance.
+     - Project row ``slew_boost_idle`` at every corner with 30 mismatch
+       samples, row ``trimmed_accuracy``

@@ -2,10 +2,12 @@ Load-step attempts
 ==================
 
 The specification allows 150 mV of deviation for a load step from 0.1 to
-10 mA and back with 100 ns edges, with 80 mV as a stretch goal. The current
-design holds every gate-cut phase margin at 45 degrees or more at the typical corner
-and deviates by 369 mV on the schematic (load_step bench, typical corner, run
-listed in the README). The row stays open with this figure.
+10 mA and back with 100 ns edges, with 80 mV as a stretch goal. The design
+with slew_boost deviates by 298 to 310 mV on the schematic (load_step bench,
+signoff sim at each corner: 301 mV at typical, 298 mV at slow_cold and
+310 mV at fast_hot, all on the falling edge), with settling of 1.62 to
+1.70 us. The row stays open
+with these figures.
 
 Why the step and the margin pull apart
 --------------------------------------
@@ -69,8 +71,66 @@ and 10 mA; the step is the falling and rising edge.
      - 169 / 75
    * - 7
      - Attempt 5 in the whole regulator with the real bias and enable
-     - see the README
+     - 55 / 77 / 53 / 45
      - 369
 
-The next idea is a fast path whose gain falls with the load, so that k stays
-high at light load and drops at full load. It has not been tried.
+Attempts 8 to 14 follow the second revision of the architecture: the tail
+without a load share, and slew_boost. Unless a run is named, the step comes
+from a 9 us scratch copy of the load_step bench started from a transient
+operating point, with falling and rising edges given as one figure each, at
+typical and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Step (mV)
+   * - 8
+     - Tail without the load share, no slew_boost
+     - 485 / 1797 at typical. The release leaves the gate low, because the
+       tail now slews out at a few uA.
+   * - 9
+     - A 0.3 us RC filter on the follower's tracked pull-up, to hold its
+       source-gate voltage through the edge
+     - 549 / 851 at typical. The loop rang inside the falling edge with a
+       35 ns period, because the gate pole stayed low while the pass gm
+       rose. Reverted.
+   * - 10
+     - slew_boost, first cut: Cd 0.5 pF on each half, output gains 8 and 16,
+       with the first loop's Cc 1.5 pF and Cff 1 pF
+     - 278 / 277 at typical, 296 / 240 at slow_cold, 275 / 250 at fast_hot;
+       280 mV and 1.47 us of settling in the load_step bench at typical. The
+       gate cut at 10 mA stays near 40 degrees, so this point misses the
+       phase margin row.
+   * - 11
+     - As 10, on the retuned amplifier (2 uA tail, cascodes at 9 I, Cc 2 pF,
+       Cff 2.2 pF), which meets the phase margin
+     - 442 / 390 at typical, 471 / 516 at fast_hot. C(out) doubled, so the
+       kick N Cd / C(out) halved.
+   * - 12
+     - As 11, with both output gains doubled (16 and 32)
+     - 339 / 238 at typical, 358 / 424 at fast_hot
+   * - 13
+     - As 11, with Cd 1 pF on both halves
+     - 298 / 343 at typical, 306 / 363 at fast_hot
+   * - 14
+     - As 13, with the pull-up gain doubled to 32 and its replica current
+       halved to keep the idle current into out balanced, and the
+       follower's drain switch and the amplifier's shunts for the disabled
+       state (the design)
+     - 301 / 185 at typical, 298 / 155 at slow_cold, 310 / 236 at fast_hot
+       in the load_step bench, settling 1.64, 1.70 and 1.62 us
+
+Attempts 10 to 14 show where the row stands. slew_boost's first output
+comes about 15 ns into the falling edge, and the pass device carries only
+0.42 to 0.63 mA 20 ns into the edge, against the 1.8 mA that 150 mV needs.
+Every higher gain or faster input that was tried rang or latched, as the
+firing-state budget predicts, and ideal kicks into out on the first loop had
+already stopped at 133 to 160 mV. Before the pull-up replica was halved and the
+follower's drain switch and the amplifier's shunts were added, the release
+left the pass device off for about 0.4 us and vout fell 290 mV below its level
+at typical (301 / 293 mV, settling 2.00 us). Which of those changes removed
+the undershoot was not run apart. The
+remaining levers are the follower's source-gate swing, which every attempt so
+far paid for in margin, and an input faster than the 5 uA idle budget allows.

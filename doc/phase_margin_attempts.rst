@@ -4,36 +4,20 @@ Phase-margin attempts
 The specification asks for 45 degrees of phase margin from 0.1 to 10 mA at
 every corner. The stability bench opens the loop at fb and at the gate net
 and reports the smaller margin. The gate cut breaks the fb, Cc and sense
-paths together. The row stays open for two reasons.
+paths together.
 
-- With fb held, the load-tracked tail forms a local loop (gate, sense finger,
-  tail share, pair common mode, output stage imbalance, out, gate). Its gain
-  is the small common-mode imbalance of the output stage times the cascoded
-  output resistance, well above one, and its sign depends on the corner and
-  load. Where it is positive, the fb cut has a right-half-plane pole and its
-  Bode margin means nothing, so the bench refuses a figure.
-- The gate cut falls below 45 degrees at fast_hot from 3 mA up, where the
-  fast loop through Cc crosses at 20 to 30 MHz near the cascode and gate
-  poles.
+The row is met on the schematic. The amplifier's tail takes no load share,
+so the fb cut is valid at every point, and the output cascodes run at 9 I with
+k = Cc / C(out) near 0.85 (Cc 2 pF, Cff 2.2 pF), which holds the gate cut at
+10 mA. The smallest margin is 53.8 degrees, at fast_hot and 10 mA, and the
+smallest at typical is 55.6 degrees at 10 mA (stability bench, signoff sim at
+each corner, schematic with slew_boost idle). Each point of the full run is
+in the README.
 
-The figures below are from the schematic, stability bench, in the full
-sign-off run named in the README.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Gate cut, 0 / 0.1 / 0.3 / 1 / 3 / 10 mA (deg)
-     - fb cut refused at
-   * - typical
-     - 54.8 / 76.5 / 62.2 / 52.5 / 47.5 / 45.1
-     - 0.1, 0.3, 1 and 3 mA
-   * - slow_cold
-     - 58.2 / 72.6 / 62.7 / 55.5 / 51.5 / 50.1
-     - 0.1, 0.3, 1 and 3 mA
-   * - fast_hot
-     - 50.6 / 80.0 / 61.1 / 49.0 / 43.0 / 39.8
-     - 3 and 10 mA
+Before the tail lost its load share, the fb cut had a right-half-plane pole
+at 10 of the 15 points, where the tracked tail closed a positive local loop
+(gate, sense finger, tail share, pair common mode, output stage imbalance,
+out), and the gate cut fell to 39.8 degrees at fast_hot and 10 mA.
 
 Attempts
 --------
@@ -70,8 +54,39 @@ stability bench at the corners named, schematic.
        sense current, to move the gate pole
      - The fast loop's crossover rose with it. At fast_hot the gate cut gave
        46.2 and 44.6 degrees at 1 mA, and 36.1 degrees at 10 mA with 16 times.
+   * - 5
+     - Tail without a load share (kept from here on), Cff 2 pF
+     - 47.0 degrees at 10 mA and 55.6 at no load, typical.
+   * - 6
+     - Output cascodes at 9 I instead of 5 I, Cc 1.5 pF and Cff 1 pF
+     - 46.4 degrees at 10 mA and 66.0 at no load, typical. The pole of the
+       current buffer (gm / Cc) had limited the 10 mA margin.
+   * - 7
+     - Both, with the copy cascodes scaled to one ninth of the output
+       cascode so that c1 and c2 sit at the voltage of cc
+     - 52.2 to 83.6 degrees over the 18 points. Without the scaling vout
+       read 1.189 V at fast_hot.
+   * - 8
+     - Pair at W/L 0.5 and 0.25, in strong inversion
+     - Good margins, but the systematic offset grew as gm fell and vout
+       read 1.165 to 1.181 V at fast_hot. Rejected.
+   * - 9
+     - Fixed tail doubled to 2 uA for the release slew, Cc 1.5 pF, Cff 2 pF
+     - 45.3 degrees at no load at typical and 43.5 at slow_cold. Failed.
+   * - 10
+     - 2 uA tail, Cc 1.8 pF, Cff 1.75 pF
+     - 51.9 degrees at worst, 54.5 at typical.
+   * - 11
+     - 2 uA tail, Cc 2 pF, Cff 2.2 pF (the design)
+     - 53.8 degrees at worst, 55.6 at typical, with slew_boost in place.
+   * - 12
+     - The follower's source-gate voltage held through the edge: a 0.11 us
+       RC filter on the tracked pull-up, half of the pull-up filtered, and
+       followers two and four times as wide
+     - 10 mA margins of 15.3, 34.8, 50.7 and 48.0 degrees at typical. The
+       tracked pull-up is a wideband local feedback on the gate (loop gain
+       near 0.8 at 10 mA) that holds the gate pole up, so each of these cost
+       margin. The buffer was kept as it is.
 
-Attempts 1 to 3 bear on the local loop and attempt 4 on the fast_hot margin.
-The local loop needs a tail whose DC current does not follow the load, with a
-release path that does not come through the tail. That is a change of the
-architecture, and it has not been tried.
+Attempts 1 to 4 bear on the first design, 5 to 11 on the tail without a load
+share, and 12 on the follower's source-gate voltage.

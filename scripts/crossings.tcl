@@ -15,6 +15,7 @@ set benches {
     feedback_divider divider_taps
     feedback_divider divider_pole
     error_amp        adaptive
+    slew_boost       slew_boost
     "whole loop"     regulation
 }
 

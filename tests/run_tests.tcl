@@ -167,8 +167,8 @@ expect regulation_worst_last {error_pct 1.0 0.01}
 expect_failure regulation_missing error_pct
 
 # load-step deviation and settling
-expect load_step_dip_first {deviation_mv 100 0.5 settling_us 0.881 0.02}
-expect load_step_bump_last {deviation_mv 120 0.5 settling_us 1.347 0.02}
+expect load_step_dip_first {deviation_mv 100 0.5 settling_us 0.881 0.02 first_mv 100 0.5 second_mv 60 0.5}
+expect load_step_bump_last {deviation_mv 120 0.5 settling_us 1.347 0.02 first_mv 40 0.5 second_mv 120 0.5}
 expect_failure load_step_short deviation_mv
 
 # supply rejection by lock-in

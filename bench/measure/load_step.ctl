@@ -3,7 +3,9 @@
 let ls_ok = 1
 let ls_worst_dev = -1
 let ls_worst_settle = -1
+let ls_index = 0
 foreach ls_edge $ls_edges
+  let ls_index = ls_index + 1
   let ls_start = $ls_edge
   let ls_stop = $ls_edge + $ls_hold
   let ls_pre_from = $ls_edge - 2u
@@ -23,6 +25,14 @@ foreach ls_edge $ls_edges
   else
     let ls_dev = 1000*max(ls_high - ls_pre, ls_pre - ls_low)
     echo "edge at $ls_edge: deviation $&ls_dev mV"
+
+    * name each edge's figure where the caller lists names
+    * An index inside brackets must be a name without underscores.
+    if $?ls_edge_names
+      let edgeindex = ls_index
+      set ls_name = $ls_edge_names[$&edgeindex]
+      echo "$ls_name = $&ls_dev"
+    end
 
     * last exit from the 1% band around the final level
     let ls_band_high = ls_final*1.01

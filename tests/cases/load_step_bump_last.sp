@@ -6,6 +6,7 @@ rout vout 0 1k
 tran 5n 50u
 set ls_edges = ( 30u 40u )
 set ls_hold = 10u
+set ls_edge_names = ( first_mv second_mv )
 .include ../../bench/measure/load_step.ctl
 .endc
 .end
