@@ -27,13 +27,13 @@ Commands
 
 Run on 2026-12-25, one command for each crossing:
 
-    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive regulation --corner slow_cold_high_vin --samples 0 -j 1 --out build/crossings/slow_cold_high_vin
+    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner slow_cold_high_vin --samples 0 -j 4 --out build/crossings/slow_cold_high_vin
 
-    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive regulation --corner fast_hot_low_vin --samples 0 -j 1 --out build/crossings/fast_hot_low_vin
+    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner fast_hot_low_vin --samples 0 -j 4 --out build/crossings/fast_hot_low_vin
 
-    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive regulation --corner slow_cold_fast_passives --samples 0 -j 1 --out build/crossings/slow_cold_fast_passives
+    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner slow_cold_fast_passives --samples 0 -j 4 --out build/crossings/slow_cold_fast_passives
 
-    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive regulation --corner fast_hot_slow_passives --samples 0 -j 1 --out build/crossings/fast_hot_slow_passives
+    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner fast_hot_slow_passives --samples 0 -j 4 --out build/crossings/fast_hot_slow_passives
 
 Figures
 -------
@@ -41,102 +41,122 @@ Figures
 Every figure that each testbench printed. The logic level of en and trim (vlogic)
 follows the transistor corner, 1.08 V at ss and 1.32 V at ff, and vref is 0.6 V.
 
-================  ===============  =======================  =================  ================================================
-block             testbench        corner                   figure             value
-================  ===============  =======================  =================  ================================================
-bias              bias_start       slow_cold_high_vin       t90_us             0.02788
-bias              bias_start       slow_cold_high_vin       iunit_p_ua         0.7953
-bias              bias_start       slow_cold_high_vin       iunit_n_ua         0.8316
-bias              bias_start       slow_cold_high_vin       ipeak_ratio        2.1
-bias              bias_start       slow_cold_high_vin       iq_ua              2.381
-bias              bias_start       slow_cold_high_vin       iq_off_na          -1.718e-05
-bias              bias_start       slow_cold_high_vin       ready_delay_us     0.08214
-enable            enable_sequence  slow_cold_high_vin       tau_us             6.096
-enable            enable_sequence  slow_cold_high_vin       t90_us             16.05
-enable            enable_sequence  slow_cold_high_vin       ref_error_mv       -1.628
-enable            enable_sequence  slow_cold_high_vin       hold_mv            0.01753
-enable            enable_sequence  slow_cold_high_vin       iq_on_ua           0.795
-enable            enable_sequence  slow_cold_high_vin       iq_off_na          5.812e-05
-feedback_divider  divider_taps     slow_cold_high_vin       ratio_error_pct    0.01201
-feedback_divider  divider_taps     slow_cold_high_vin       step_min_pct       0.4822
-feedback_divider  divider_taps     slow_cold_high_vin       step_max_pct       0.5196
-feedback_divider  divider_taps     slow_cold_high_vin       istring_ua         20.44
-feedback_divider  divider_taps     slow_cold_high_vin       ishift_max_ua      1.369
-feedback_divider  divider_taps     slow_cold_high_vin       ishift_nominal_na  6.677e-05
-feedback_divider  divider_pole     slow_cold_high_vin       fb_pole_mhz        391.1
-feedback_divider  divider_pole     slow_cold_high_vin       fb_pole_worst_mhz  315.7
-error_amp         adaptive         slow_cold_high_vin       (failed)           vector tail is not available or has zero length.
-whole loop        regulation       slow_cold_high_vin       error_pct          0.1144
-bias              bias_start       fast_hot_low_vin         t90_us             0.2469
-bias              bias_start       fast_hot_low_vin         iunit_p_ua         1.322
-bias              bias_start       fast_hot_low_vin         iunit_n_ua         1.373
-bias              bias_start       fast_hot_low_vin         ipeak_ratio        1
-bias              bias_start       fast_hot_low_vin         iq_ua              3.777
-bias              bias_start       fast_hot_low_vin         iq_off_na          0.07092
-bias              bias_start       fast_hot_low_vin         ready_delay_us     0.1497
-enable            enable_sequence  fast_hot_low_vin         tau_us             2.389
-enable            enable_sequence  fast_hot_low_vin         t90_us             7.562
-enable            enable_sequence  fast_hot_low_vin         ref_error_mv       -0.01097
-enable            enable_sequence  fast_hot_low_vin         hold_mv            0.01721
-enable            enable_sequence  fast_hot_low_vin         iq_on_ua           1.125
-enable            enable_sequence  fast_hot_low_vin         iq_off_na          0.1074
-feedback_divider  divider_taps     fast_hot_low_vin         ratio_error_pct    0.01201
-feedback_divider  divider_taps     fast_hot_low_vin         step_min_pct       0.4822
-feedback_divider  divider_taps     fast_hot_low_vin         step_max_pct       0.5196
-feedback_divider  divider_taps     fast_hot_low_vin         istring_ua         39.33
-feedback_divider  divider_taps     fast_hot_low_vin         ishift_max_ua      1.935
-feedback_divider  divider_taps     fast_hot_low_vin         ishift_nominal_na  0.1494
-feedback_divider  divider_pole     fast_hot_low_vin         fb_pole_mhz        153.8
-feedback_divider  divider_pole     fast_hot_low_vin         fb_pole_worst_mhz  143.8
-error_amp         adaptive         fast_hot_low_vin         (failed)           vector tail is not available or has zero length.
-whole loop        regulation       fast_hot_low_vin         error_pct          0.2244
-bias              bias_start       slow_cold_fast_passives  t90_us             0.3929
-bias              bias_start       slow_cold_fast_passives  iunit_p_ua         1.002
-bias              bias_start       slow_cold_fast_passives  iunit_n_ua         1.044
-bias              bias_start       slow_cold_fast_passives  ipeak_ratio        1
-bias              bias_start       slow_cold_fast_passives  iq_ua              2.902
-bias              bias_start       slow_cold_fast_passives  iq_off_na          -1.353e-05
-bias              bias_start       slow_cold_fast_passives  ready_delay_us     0.2355
-enable            enable_sequence  slow_cold_fast_passives  tau_us             3.029
-enable            enable_sequence  slow_cold_fast_passives  t90_us             9.08
-enable            enable_sequence  slow_cold_fast_passives  ref_error_mv       -0.004222
-enable            enable_sequence  slow_cold_fast_passives  hold_mv            0.01605
-enable            enable_sequence  slow_cold_fast_passives  iq_on_ua           0.8829
-enable            enable_sequence  slow_cold_fast_passives  iq_off_na          2.111e-05
-feedback_divider  divider_taps     slow_cold_fast_passives  ratio_error_pct    0.01201
-feedback_divider  divider_taps     slow_cold_fast_passives  step_min_pct       0.4822
-feedback_divider  divider_taps     slow_cold_fast_passives  step_max_pct       0.5196
-feedback_divider  divider_taps     slow_cold_fast_passives  istring_ua         30.88
-feedback_divider  divider_taps     slow_cold_fast_passives  ishift_max_ua      1.52
-feedback_divider  divider_taps     slow_cold_fast_passives  ishift_nominal_na  3.242e-05
-feedback_divider  divider_pole     slow_cold_fast_passives  fb_pole_mhz        202.3
-feedback_divider  divider_pole     slow_cold_fast_passives  fb_pole_worst_mhz  183.5
-error_amp         adaptive         slow_cold_fast_passives  (failed)           vector tail is not available or has zero length.
-whole loop        regulation       slow_cold_fast_passives  error_pct          0.04842
-bias              bias_start       fast_hot_slow_passives   t90_us             0.02591
-bias              bias_start       fast_hot_slow_passives   iunit_p_ua         1.031
-bias              bias_start       fast_hot_slow_passives   iunit_n_ua         1.075
-bias              bias_start       fast_hot_slow_passives   ipeak_ratio        2.056
-bias              bias_start       fast_hot_slow_passives   iq_ua              3.058
-bias              bias_start       fast_hot_slow_passives   iq_off_na          0.1396
-bias              bias_start       fast_hot_slow_passives   ready_delay_us     0.07264
-enable            enable_sequence  fast_hot_slow_passives   tau_us             4.798
-enable            enable_sequence  fast_hot_slow_passives   t90_us             13.07
-enable            enable_sequence  fast_hot_slow_passives   ref_error_mv       -0.3458
-enable            enable_sequence  fast_hot_slow_passives   hold_mv            0.01593
-enable            enable_sequence  fast_hot_slow_passives   iq_on_ua           1.013
-enable            enable_sequence  fast_hot_slow_passives   iq_off_na          0.2108
-feedback_divider  divider_taps     fast_hot_slow_passives   ratio_error_pct    0.01201
-feedback_divider  divider_taps     fast_hot_slow_passives   step_min_pct       0.4822
-feedback_divider  divider_taps     fast_hot_slow_passives   step_max_pct       0.5196
-feedback_divider  divider_taps     fast_hot_slow_passives   istring_ua         26.03
-feedback_divider  divider_taps     fast_hot_slow_passives   ishift_max_ua      1.744
-feedback_divider  divider_taps     fast_hot_slow_passives   ishift_nominal_na  0.2536
-feedback_divider  divider_pole     fast_hot_slow_passives   fb_pole_mhz        300.8
-feedback_divider  divider_pole     fast_hot_slow_passives   fb_pole_worst_mhz  262.8
-error_amp         adaptive         fast_hot_slow_passives   (failed)           vector tail is not available or has zero length.
-whole loop        regulation       fast_hot_slow_passives   error_pct          0.3885
-================  ===============  =======================  =================  ================================================
+================  ===============  =======================  ==================  ==========
+block             testbench        corner                   figure              value
+================  ===============  =======================  ==================  ==========
+bias              bias_start       slow_cold_high_vin       t90_us              0.02788
+bias              bias_start       slow_cold_high_vin       iunit_p_ua          0.7953
+bias              bias_start       slow_cold_high_vin       iunit_n_ua          0.8316
+bias              bias_start       slow_cold_high_vin       ipeak_ratio         2.1
+bias              bias_start       slow_cold_high_vin       iq_ua               2.381
+bias              bias_start       slow_cold_high_vin       iq_off_na           -1.718e-05
+bias              bias_start       slow_cold_high_vin       ready_delay_us      0.08214
+enable            enable_sequence  slow_cold_high_vin       tau_us              6.096
+enable            enable_sequence  slow_cold_high_vin       t90_us              16.05
+enable            enable_sequence  slow_cold_high_vin       ref_error_mv        -1.628
+enable            enable_sequence  slow_cold_high_vin       hold_mv             0.01753
+enable            enable_sequence  slow_cold_high_vin       iq_on_ua            0.795
+enable            enable_sequence  slow_cold_high_vin       iq_off_na           5.812e-05
+feedback_divider  divider_taps     slow_cold_high_vin       ratio_error_pct     0.01201
+feedback_divider  divider_taps     slow_cold_high_vin       step_min_pct        0.4822
+feedback_divider  divider_taps     slow_cold_high_vin       step_max_pct        0.5196
+feedback_divider  divider_taps     slow_cold_high_vin       istring_ua          20.44
+feedback_divider  divider_taps     slow_cold_high_vin       ishift_max_ua       1.369
+feedback_divider  divider_taps     slow_cold_high_vin       ishift_nominal_na   6.677e-05
+feedback_divider  divider_pole     slow_cold_high_vin       fb_pole_mhz         391.1
+feedback_divider  divider_pole     slow_cold_high_vin       fb_pole_worst_mhz   315.7
+error_amp         adaptive         slow_cold_high_vin       b_factor            0.8166
+slew_boost        slew_boost       slow_cold_high_vin       idle_out_na         8.865
+slew_boost        slew_boost       slow_cold_high_vin       idle_out_signed_na  8.865
+slew_boost        slew_boost       slow_cold_high_vin       idle_ua             3.771
+slew_boost        slew_boost       slow_cold_high_vin       t_on_ns             13.02
+slew_boost        slew_boost       slow_cold_high_vin       off_out_na          5.258e-06
+whole loop        regulation       slow_cold_high_vin       error_pct           0.4652
+bias              bias_start       fast_hot_low_vin         t90_us              0.2469
+bias              bias_start       fast_hot_low_vin         iunit_p_ua          1.322
+bias              bias_start       fast_hot_low_vin         iunit_n_ua          1.373
+bias              bias_start       fast_hot_low_vin         ipeak_ratio         1
+bias              bias_start       fast_hot_low_vin         iq_ua               3.777
+bias              bias_start       fast_hot_low_vin         iq_off_na           0.07092
+bias              bias_start       fast_hot_low_vin         ready_delay_us      0.1497
+enable            enable_sequence  fast_hot_low_vin         tau_us              2.389
+enable            enable_sequence  fast_hot_low_vin         t90_us              7.562
+enable            enable_sequence  fast_hot_low_vin         ref_error_mv        -0.01097
+enable            enable_sequence  fast_hot_low_vin         hold_mv             0.01721
+enable            enable_sequence  fast_hot_low_vin         iq_on_ua            1.125
+enable            enable_sequence  fast_hot_low_vin         iq_off_na           0.1074
+feedback_divider  divider_taps     fast_hot_low_vin         ratio_error_pct     0.01201
+feedback_divider  divider_taps     fast_hot_low_vin         step_min_pct        0.4822
+feedback_divider  divider_taps     fast_hot_low_vin         step_max_pct        0.5196
+feedback_divider  divider_taps     fast_hot_low_vin         istring_ua          39.33
+feedback_divider  divider_taps     fast_hot_low_vin         ishift_max_ua       1.935
+feedback_divider  divider_taps     fast_hot_low_vin         ishift_nominal_na   0.1494
+feedback_divider  divider_pole     fast_hot_low_vin         fb_pole_mhz         153.8
+feedback_divider  divider_pole     fast_hot_low_vin         fb_pole_worst_mhz   143.8
+error_amp         adaptive         fast_hot_low_vin         b_factor            0.7362
+slew_boost        slew_boost       fast_hot_low_vin         idle_out_na         2.161
+slew_boost        slew_boost       fast_hot_low_vin         idle_out_signed_na  -2.161
+slew_boost        slew_boost       fast_hot_low_vin         idle_ua             5.78
+slew_boost        slew_boost       fast_hot_low_vin         t_on_ns             14.61
+slew_boost        slew_boost       fast_hot_low_vin         off_out_na          0.2867
+whole loop        regulation       fast_hot_low_vin         error_pct           0.4713
+bias              bias_start       slow_cold_fast_passives  t90_us              0.3929
+bias              bias_start       slow_cold_fast_passives  iunit_p_ua          1.002
+bias              bias_start       slow_cold_fast_passives  iunit_n_ua          1.044
+bias              bias_start       slow_cold_fast_passives  ipeak_ratio         1
+bias              bias_start       slow_cold_fast_passives  iq_ua               2.902
+bias              bias_start       slow_cold_fast_passives  iq_off_na           -1.353e-05
+bias              bias_start       slow_cold_fast_passives  ready_delay_us      0.2355
+enable            enable_sequence  slow_cold_fast_passives  tau_us              3.029
+enable            enable_sequence  slow_cold_fast_passives  t90_us              9.08
+enable            enable_sequence  slow_cold_fast_passives  ref_error_mv        -0.004222
+enable            enable_sequence  slow_cold_fast_passives  hold_mv             0.01605
+enable            enable_sequence  slow_cold_fast_passives  iq_on_ua            0.8829
+enable            enable_sequence  slow_cold_fast_passives  iq_off_na           2.111e-05
+feedback_divider  divider_taps     slow_cold_fast_passives  ratio_error_pct     0.01201
+feedback_divider  divider_taps     slow_cold_fast_passives  step_min_pct        0.4822
+feedback_divider  divider_taps     slow_cold_fast_passives  step_max_pct        0.5196
+feedback_divider  divider_taps     slow_cold_fast_passives  istring_ua          30.88
+feedback_divider  divider_taps     slow_cold_fast_passives  ishift_max_ua       1.52
+feedback_divider  divider_taps     slow_cold_fast_passives  ishift_nominal_na   3.242e-05
+feedback_divider  divider_pole     slow_cold_fast_passives  fb_pole_mhz         202.3
+feedback_divider  divider_pole     slow_cold_fast_passives  fb_pole_worst_mhz   183.5
+error_amp         adaptive         slow_cold_fast_passives  b_factor            0.7849
+slew_boost        slew_boost       slow_cold_fast_passives  idle_out_na         4.196
+slew_boost        slew_boost       slow_cold_fast_passives  idle_out_signed_na  4.196
+slew_boost        slew_boost       slow_cold_fast_passives  idle_ua             4.61
+slew_boost        slew_boost       slow_cold_fast_passives  t_on_ns             14.01
+slew_boost        slew_boost       slow_cold_fast_passives  off_out_na          2.846e-06
+whole loop        regulation       slow_cold_fast_passives  error_pct           0.1292
+bias              bias_start       fast_hot_slow_passives   t90_us              0.02591
+bias              bias_start       fast_hot_slow_passives   iunit_p_ua          1.031
+bias              bias_start       fast_hot_slow_passives   iunit_n_ua          1.075
+bias              bias_start       fast_hot_slow_passives   ipeak_ratio         2.056
+bias              bias_start       fast_hot_slow_passives   iq_ua               3.058
+bias              bias_start       fast_hot_slow_passives   iq_off_na           0.1396
+bias              bias_start       fast_hot_slow_passives   ready_delay_us      0.07264
+enable            enable_sequence  fast_hot_slow_passives   tau_us              4.798
+enable            enable_sequence  fast_hot_slow_passives   t90_us              13.07
+enable            enable_sequence  fast_hot_slow_passives   ref_error_mv        -0.3458
+enable            enable_sequence  fast_hot_slow_passives   hold_mv             0.01593
+enable            enable_sequence  fast_hot_slow_passives   iq_on_ua            1.013
+enable            enable_sequence  fast_hot_slow_passives   iq_off_na           0.2108
+feedback_divider  divider_taps     fast_hot_slow_passives   ratio_error_pct     0.01201
+feedback_divider  divider_taps     fast_hot_slow_passives   step_min_pct        0.4822
+feedback_divider  divider_taps     fast_hot_slow_passives   step_max_pct        0.5196
+feedback_divider  divider_taps     fast_hot_slow_passives   istring_ua          26.03
+feedback_divider  divider_taps     fast_hot_slow_passives   ishift_max_ua       1.744
+feedback_divider  divider_taps     fast_hot_slow_passives   ishift_nominal_na   0.2536
+feedback_divider  divider_pole     fast_hot_slow_passives   fb_pole_mhz         300.8
+feedback_divider  divider_pole     fast_hot_slow_passives   fb_pole_worst_mhz   262.8
+error_amp         adaptive         fast_hot_slow_passives   b_factor            0.7687
+slew_boost        slew_boost       fast_hot_slow_passives   idle_out_na         6.794
+slew_boost        slew_boost       fast_hot_slow_passives   idle_out_signed_na  -6.794
+slew_boost        slew_boost       fast_hot_slow_passives   idle_ua             4.654
+slew_boost        slew_boost       fast_hot_slow_passives   t_on_ns             13.79
+slew_boost        slew_boost       fast_hot_slow_passives   off_out_na          0.272
+whole loop        regulation       fast_hot_slow_passives   error_pct           0.9273
+================  ===============  =======================  ==================  ==========
 
 Rows
 ----
@@ -148,26 +168,26 @@ adaptive factor is printed without its row.
 ==================  =======================  ============  ============  ====================
 row                 corner                   value         limit         verdict
 ==================  =======================  ============  ============  ====================
-regulation_typical  slow_cold_high_vin       0.114417 %    at most 1.5   met on the schematic
-regulation          slow_cold_high_vin       0.114417 %    at most 1.5   met on the schematic
+regulation_typical  slow_cold_high_vin       0.46525 %     at most 1.5   met on the schematic
+regulation          slow_cold_high_vin       0.46525 %     at most 1.5   met on the schematic
 bias_startup        slow_cold_high_vin       0.02788 us    at most 5     met on the schematic
 soft_start_hold     slow_cold_high_vin       0.0175341 mV  at most 10    met on the schematic
 trim_ratio          slow_cold_high_vin       0.0120075 %   at most 0.05  met on the schematic
 fb_pole             slow_cold_high_vin       315.731 MHz   at least 50   met on the schematic
-regulation_typical  fast_hot_low_vin         0.224417 %    at most 1.5   met on the schematic
-regulation          fast_hot_low_vin         0.224417 %    at most 1.5   met on the schematic
+regulation_typical  fast_hot_low_vin         0.47125 %     at most 1.5   met on the schematic
+regulation          fast_hot_low_vin         0.47125 %     at most 1.5   met on the schematic
 bias_startup        fast_hot_low_vin         0.246885 us   at most 5     met on the schematic
 soft_start_hold     fast_hot_low_vin         0.0172129 mV  at most 10    met on the schematic
 trim_ratio          fast_hot_low_vin         0.0120075 %   at most 0.05  met on the schematic
 fb_pole             fast_hot_low_vin         143.773 MHz   at least 50   met on the schematic
-regulation_typical  slow_cold_fast_passives  0.0484167 %   at most 1.5   met on the schematic
-regulation          slow_cold_fast_passives  0.0484167 %   at most 1.5   met on the schematic
+regulation_typical  slow_cold_fast_passives  0.129167 %    at most 1.5   met on the schematic
+regulation          slow_cold_fast_passives  0.129167 %    at most 1.5   met on the schematic
 bias_startup        slow_cold_fast_passives  0.392947 us   at most 5     met on the schematic
 soft_start_hold     slow_cold_fast_passives  0.0160549 mV  at most 10    met on the schematic
 trim_ratio          slow_cold_fast_passives  0.0120075 %   at most 0.05  met on the schematic
 fb_pole             slow_cold_fast_passives  183.472 MHz   at least 50   met on the schematic
-regulation_typical  fast_hot_slow_passives   0.3885 %      at most 1.5   met on the schematic
-regulation          fast_hot_slow_passives   0.3885 %      at most 1.5   met on the schematic
+regulation_typical  fast_hot_slow_passives   0.92725 %     at most 1.5   met on the schematic
+regulation          fast_hot_slow_passives   0.92725 %     at most 1.5   met on the schematic
 bias_startup        fast_hot_slow_passives   0.025906 us   at most 5     met on the schematic
 soft_start_hold     fast_hot_slow_passives   0.0159297 mV  at most 10    met on the schematic
 trim_ratio          fast_hot_slow_passives   0.0120075 %   at most 0.05  met on the schematic
@@ -177,7 +197,4 @@ fb_pole             fast_hot_slow_passives   262.811 MHz   at least 50   met on 
 Findings
 --------
 
-- error_amp (adaptive) failed to run at slow_cold_high_vin: vector tail is not available or has zero length.
-- error_amp (adaptive) failed to run at fast_hot_low_vin: vector tail is not available or has zero length.
-- error_amp (adaptive) failed to run at slow_cold_fast_passives: vector tail is not available or has zero length.
-- error_amp (adaptive) failed to run at fast_hot_slow_passives: vector tail is not available or has zero length.
+Every block ran at every crossing and every row held.
