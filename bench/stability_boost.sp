@@ -40,6 +40,7 @@ iprobe_gate 0 gate dc 0 ac 0
 
 .control
 set num_threads=1
+option method=gear
 
 * take the operating point from a 100 us start-up
 * Plain op and its stepping can settle the enable logic and the soft-start

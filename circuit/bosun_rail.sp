@@ -13,8 +13,8 @@ xdivider vin vss vout fb trim0 trim1 trim2 trim3 feedback_divider
 xslew vin vss vout out gate sense pbias nbias run_n slew_boost
 
 * compensation
-xcc cc vout cap_cmim w=36.5u l=36.5u    $ Cc 2 pF, holds the integral zero below the no-load crossover, top plate on the current buffer input
-xcff out vin cap_cmim w=38.3u l=38.3u   $ Cff 2.2 pF, sets k = Cc / C(out) near 0.85 for margin at 10 mA
+xcc cc vout cap_cmim w=34.6u l=34.6u    $ Cc 1.8 pF, holds the integral zero below the no-load crossover, top plate on the current buffer input
+xcff out vin cap_cmim w=34.2u l=34.2u   $ Cff 1.75 pF, sets k = Cc / C(out) near 1 for margin at 10 mA
 
 * wire loads
 xw1 gate vss cparasitic c=60f       $ gate bus along the 200 pass fingers

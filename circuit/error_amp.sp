@@ -15,9 +15,9 @@ xload2 d2 d2 vss vss sg13_hv_nmos w=16u l=2u ng=2   $ matched to xload1
 
 * copies of I1 and I2
 xcopy1p c1 d1 vss vss sg13_hv_nmos w=16u l=2u ng=2   $ I1 into the I1 PMOS diode
-xcasc1 p1 vbn c1 vss sg13_hv_nmos w=12u l=0.45u ng=3    $ one ninth of xcasn at one ninth of its current, so c1 sits at the drain voltage of xoutn
+xcasc1 p1 vbn c1 vss sg13_hv_nmos w=24u l=0.45u ng=6    $ same current density and drain voltage as xoutn, cancels its output conductance
 xcopy2p c2 d2 vss vss sg13_hv_nmos w=16u l=2u ng=2   $ I2 into the I2 PMOS diode
-xcasc2 p2 vbn c2 vss sg13_hv_nmos w=12u l=0.45u ng=3    $ matched to xcasc1
+xcasc2 p2 vbn c2 vss sg13_hv_nmos w=24u l=0.45u ng=6    $ matched to xcasc1
 xdiode1 p1 p1 vin vin sg13_hv_pmos w=32u l=2u ng=2   $ W/L 8 fingers, saturated from 1 to 80 uA
 xdiode2 p2 p2 vin vin sg13_hv_pmos w=32u l=2u ng=2   $ matched to xdiode1
 
@@ -39,16 +39,17 @@ xstackn vbn vbn vss vss sg13_hv_nmos w=1u l=5u ng=1    $ long diode puts the NMO
 xbiasp vbp nbias vss vss sg13_hv_nmos w=1u l=2u ng=1   $ one unit sink
 xstackp vbp vbp vin vin sg13_hv_pmos w=1u l=8u ng=1    $ long diode puts the PMOS cascode gate near vin - 1.3 V
 
-* output stage, gain 1, cascodes biased at 9 I
-* Cross-coupled copies add 4 I1 + 4 I2 to both branches. The cascodes run at
-* 9 I, which raises the current buffer's pole gm/Cc and with it the 10 mA
-* margin, while the integral gain stays at 1.
-xoutp op p1 vin vin sg13_hv_pmos w=160u l=2u ng=10     $ 5 I1, ten fingers of half a diode
-xmixp op p2 vin vin sg13_hv_pmos w=128u l=2u ng=8      $ 4 I2, cancels xmixn at out
-xcasp out vbp op vin sg13_hv_pmos w=16u l=0.45u ng=4    $ wide cascode, low saturation voltage up to the 50 uA of full imbalance
-xcasn out vbn cc vss sg13_hv_nmos w=108u l=0.45u ng=27   $ current buffer for Cc in weak inversion, nine times xcasc1
-xoutn cc d2 vss vss sg13_hv_nmos w=80u l=2u ng=10      $ 5 I2
-xmixn cc d1 vss vss sg13_hv_nmos w=64u l=2u ng=8       $ 4 I1, cancels xmixp at out
+* output stage, gain 1, cascodes biased at 5 I
+* Cross-coupled copies add 2 I1 + 2 I2 to both branches, so the cascodes run
+* at 5 I for a low Cc input impedance while the integral gain stays at 1.
+* Running them at 9 I raised the 10 mA margin but multiplied the copies'
+* mismatch into an 8% output error before trim.
+xoutp op p1 vin vin sg13_hv_pmos w=96u l=2u ng=6        $ 3 I1
+xmixp op p2 vin vin sg13_hv_pmos w=64u l=2u ng=4        $ 2 I2, cancels xmixn at out
+xcasp out vbp op vin sg13_hv_pmos w=16u l=0.45u ng=4    $ wide cascode, low saturation voltage up to the 30 uA of full imbalance
+xcasn out vbn cc vss sg13_hv_nmos w=120u l=0.45u ng=30   $ current buffer for Cc, weak inversion for a low input impedance
+xoutn cc d2 vss vss sg13_hv_nmos w=48u l=2u ng=6        $ 3 I2
+xmixn cc d1 vss vss sg13_hv_nmos w=32u l=2u ng=4        $ 2 I1, cancels xmixp at out
 
 * hold out at vin while off
 xrunp run run_n vin vin sg13_hv_pmos w=1u l=0.45u ng=1   $ minimum inverter

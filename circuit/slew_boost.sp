@@ -12,7 +12,7 @@ xcvcg vcg vss cap_cmim w=8u l=8u                               $ 0.1 pF holds th
 * pull-down input
 * The PMOS common gate takes the rising part of vout, so a rebound does not
 * leave xin_down cut off while Cd recharges.
-xcdown vout down_in cap_cmim w=25.8u l=25.8u                   $ Cd 1 pF, kick N Cd / C(out) near 3.4 with the 2.2 pF Cff, fires above about 0.8 mV/ns
+xcdown vout down_in cap_cmim w=25.8u l=25.8u                   $ Cd 1 pF, kick N Cd / C(out) near 2.8 with the 1.75 pF Cff, fires above about 0.8 mV/ns
 xin_down d_down vcg down_in vss sg13_hv_nmos w=3u l=1u ng=1    $ idle 1.4 uA near weak inversion
 xsink_down vss vss down_in down_in sg13_hv_pmos w=6u l=1u ng=1 $ class AB partner of xin_down
 

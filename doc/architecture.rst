@@ -45,8 +45,8 @@ Blocks
        the tail node to tail_sense (the pair's common source) carries the
        whole tail. boost is the gate of the subtraction diode that conducts
        when fb is above ref. Output stage: the current into out is I1 - I2,
-       but cross-coupled copies add 4 (I1 + I2) to both branches, so each
-       cascode carries 9 I. The NMOS cascode's source is cc, where Cc lands.
+       but cross-coupled copies add 2 (I1 + I2) to both branches, so each
+       cascode carries 5 I. The NMOS cascode's source is cc, where Cc lands.
        NMOS copies are cascoded at the same current density to match drain
        voltages. A PMOS ties out to vin while run_n is high, and minimum
        NMOS shunts hold the inner nodes at vss.
@@ -85,9 +85,9 @@ Operation
 With en low the bias is off and run_n holds out and the gate at vin. When en
 rises the bias starts, and ready rises once the core runs and vin is high
 enough. run_n then falls and ref_soft ramps to vref. In regulation the loop is
-vout, divider, fb, pair, out, follower, gate, pass device. Cc (2 pF) makes a
-fast proportional path from vout to out with gain Cc / C(out), about 0.85,
-with Cff at 2.2 pF. The pair's integral path has its zero at 0.5 gm1 K / Cc.
+vout, divider, fb, pair, out, follower, gate, pass device. Cc (1.8 pF) makes a
+fast proportional path from vout to out with gain Cc / C(out), about 1,
+with Cff at 1.75 pF. The pair's integral path has its zero at 0.5 gm1 K / Cc.
 The sense current raises the follower pull-up with the load.
 
 On a fast load edge slew_boost's current adds to the loop. The charge that it

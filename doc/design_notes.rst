@@ -259,3 +259,24 @@ input current until the half returns exactly that much. At typical and
 unstable loop with the pull-up half (stability_boost, schematic). A
 conducting half adds N Cd / C(out) to the fast path's gain, and the design has
 not yet been given the firing-state budget that the plan asks for.
+
+Copy mismatch at nine times the pair current
+--------------------------------------------
+
+With the output cascodes run at 9 I for the 10 mA margin, each branch into out
+carried nine copies of the pair's currents against a signal of I1 - I2. In
+mismatch sample 21 at typical the copies' errors summed to 0.78 uA, the pair
+settled 49 mV out of balance, and the output read 8.1% high before trim and
+3.9% after, outside the trim range. The cascodes are back at 5 I, and the
+10 mA margin is held by k = Cc / C(out) near 1 instead (Cc 1.8 pF, Cff
+1.75 pF).
+
+Planted tail fault no longer caught
+-----------------------------------
+
+The planted fault that widens the subtraction mirrors' feed devices to B = 1
+was caught by the adaptive_factor row while the fixed tail was 1 uA. With the
+tail at 2 uA the runaway stops where the feed devices leave saturation, and
+the adaptive bench, which reads B from the tail at full imbalance, reads at
+most 0.887 over 30 samples at typical. The fault is listed as open in
+``signoff/pending`` until the bench reads B below saturation.

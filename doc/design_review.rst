@@ -134,9 +134,10 @@ from the schematic runs named in the README.
        39.8 degrees at fast_hot, which leaves no room for mismatch or
        extraction.
      - Risks phase margin
-     - The output cascodes run at 9 I, which raises the current buffer's
-       pole gm / Cc, and k = Cc / C(out) is lowered to about 0.85 (Cc 2 pF,
-       Cff 2.2 pF).
+     - k = Cc / C(out) is lowered to about 1 (Cc 1.8 pF, Cff 1.75 pF) with
+       the fixed tail at 2 uA. Output cascodes at 9 I gave more margin but
+       multiplied the copies' mismatch into an 8% output error before trim,
+       so they stay at 5 I.
      - Row ``phase_margin`` at every corner
    * - R14
      - When en falls, the bias may stop before run_n ties the gate, and the

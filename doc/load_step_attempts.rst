@@ -3,10 +3,10 @@ Load-step attempts
 
 The specification allows 150 mV of deviation for a load step from 0.1 to
 10 mA and back with 100 ns edges, with 80 mV as a stretch goal. The design
-with slew_boost deviates by 298 to 310 mV on the schematic (load_step bench,
-signoff sim at each corner: 301 mV at typical, 298 mV at slow_cold and
-310 mV at fast_hot, all on the falling edge), with settling of 1.62 to
-1.70 us. The row stays open
+with slew_boost deviates by 250 to 276 mV on the schematic (load_step bench,
+signoff sim at each corner: 257 mV at typical, 276 mV at slow_cold and
+250 mV at fast_hot, all on the falling edge), with settling of 0.81 to
+1.20 us. The row stays open
 with these figures.
 
 Why the step and the margin pull apart
@@ -74,7 +74,7 @@ and 10 mA; the step is the falling and rising edge.
      - 55 / 77 / 53 / 45
      - 369
 
-Attempts 8 to 14 follow the second revision of the architecture: the tail
+Attempts 8 to 15 follow the second revision of the architecture: the tail
 without a load share, and slew_boost. Unless a run is named, the step comes
 from a 9 us scratch copy of the load_step bench started from a transient
 operating point, with falling and rising edges given as one figure each, at
@@ -118,13 +118,19 @@ typical and fast_hot.
      - As 13, with the pull-up gain doubled to 32 and its replica current
        halved to keep the idle current into out balanced, and the
        follower's drain switch and the amplifier's shunts for the disabled
-       state (the design)
+       state
      - 301 / 185 at typical, 298 / 155 at slow_cold, 310 / 236 at fast_hot
-       in the load_step bench, settling 1.64, 1.70 and 1.62 us
+       in the load_step bench, settling 1.64, 1.70 and 1.62 us. The
+       amplifier's 9 I cascodes failed trimmed accuracy, see the next attempt.
+   * - 15
+     - As 14, with the output cascodes back at 5 I, Cc 1.8 pF and Cff
+       1.75 pF (the design)
+     - 257 / 197 at typical, 276 / 173 at slow_cold, 250 / 157 at fast_hot
+       in the load_step bench, settling 1.03, 1.20 and 0.81 us
 
-Attempts 10 to 14 show where the row stands. slew_boost's first output
+Attempts 10 to 15 show where the row stands. slew_boost's first output
 comes about 15 ns into the falling edge, and the pass device carries only
-0.42 to 0.63 mA 20 ns into the edge, against the 1.8 mA that 150 mV needs.
+0.44 to 0.68 mA 20 ns into the edge, against the 1.8 mA that 150 mV needs.
 Every higher gain or faster input that was tried rang or latched, as the
 firing-state budget predicts, and ideal kicks into out on the first loop had
 already stopped at 133 to 160 mV. Before the pull-up replica was halved and the

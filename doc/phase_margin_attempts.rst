@@ -7,11 +7,11 @@ and reports the smaller margin. The gate cut breaks the fb, Cc and sense
 paths together.
 
 The row is met on the schematic. The amplifier's tail takes no load share,
-so the fb cut is valid at every point, and the output cascodes run at 9 I with
-k = Cc / C(out) near 0.85 (Cc 2 pF, Cff 2.2 pF), which holds the gate cut at
-10 mA. The smallest margin is 53.8 degrees, at fast_hot and 10 mA, and the
-smallest at typical is 55.6 degrees at 10 mA (stability bench, signoff sim at
-each corner, schematic with slew_boost idle). Each point of the full run is
+so the fb cut is valid at every point, and k = Cc / C(out) near 1 (Cc 1.8 pF,
+Cff 1.75 pF, with a 2 uA fixed tail) holds the gate cut at 10 mA. The smallest
+margin is 48.0 degrees, at slow_cold and 10 mA, and the smallest at typical is
+49.7 degrees at 10 mA (stability bench, signoff sim at each corner, schematic
+with slew_boost idle). Each point of the full run is
 in the README.
 
 Before the tail lost its load share, the fb cut had a right-half-plane pole
@@ -77,8 +77,11 @@ stability bench at the corners named, schematic.
      - 2 uA tail, Cc 1.8 pF, Cff 1.75 pF
      - 51.9 degrees at worst, 54.5 at typical.
    * - 11
-     - 2 uA tail, Cc 2 pF, Cff 2.2 pF (the design)
-     - 53.8 degrees at worst, 55.6 at typical, with slew_boost in place.
+     - 2 uA tail, cascodes at 9 I, Cc 2 pF, Cff 2.2 pF
+     - 53.8 degrees at worst, 55.6 at typical, with slew_boost in place. The
+       trimmed_accuracy row then failed: one mismatch sample at typical read
+       8.1% before trim and 3.9% after, because the copies' mismatch enters
+       out at 9 I against a signal of I1 - I2. Reverted.
    * - 12
      - The follower's source-gate voltage held through the edge: a 0.11 us
        RC filter on the tracked pull-up, half of the pull-up filtered, and
@@ -88,5 +91,10 @@ stability bench at the corners named, schematic.
        near 0.8 at 10 mA) that holds the gate pole up, so each of these cost
        margin. The buffer was kept as it is.
 
-Attempts 1 to 4 bear on the first design, 5 to 11 on the tail without a load
-share, and 12 on the follower's source-gate voltage.
+   * - 13
+     - 2 uA tail, cascodes at 5 I, Cc 1.8 pF, Cff 1.75 pF (the design)
+     - 48.0 degrees at worst (slow_cold, 10 mA), 49.7 at typical, and 56.1
+       at no load, with slew_boost in place.
+
+Attempts 1 to 4 bear on the first design, 5 to 11 and 13 on the tail without
+a load share, and 12 on the follower's source-gate voltage.

@@ -17,7 +17,7 @@ bosun-rail is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, deliv
 
 With en low the bias is off, and run_n holds the amplifier output and the pass gate at vin, so the input draws only leakage. When en rises the bias starts, ready rises, and only then does run_n fall. The reference then reaches the amplifier through the soft-start resistor and capacitor (4 us at typical), and the output follows it without overshoot.
 
-The loop is compensated by a current buffer. Cc (2 pF) runs from vout into the source of the amplifier's output NMOS cascode, so a step at the output moves the amplifier output at once, by Cc over the capacitance of that node, while the integral path through the pair removes the error. Cff (2.2 pF) from vin to the amplifier output makes the gate follow input ripple. The follower's pull-up carries a fixed 24 uA plus eight times the sense current of the pass device (1/200 of the load), which keeps the gate pole ahead of the loop as the load grows. The amplifier's tail takes no share of the load.
+The loop is compensated by a current buffer. Cc (1.8 pF) runs from vout into the source of the amplifier's output NMOS cascode, so a step at the output moves the amplifier output at once, by Cc over the capacitance of that node, while the integral path through the pair removes the error. Cff (1.75 pF) from vin to the amplifier output makes the gate follow input ripple. The follower's pull-up carries a fixed 24 uA plus eight times the sense current of the pass device (1/200 of the load), which keeps the gate pole ahead of the loop as the load grows. The amplifier's tail takes no share of the load.
 
 On a fast load edge, slew_boost adds a rectified and amplified copy of the output's slope to the amplifier output: a 1 pF cap_cmim from vout feeds a common-gate input in each half, and the pull-down half (gain 8) answers a falling output while the pull-up half (gain 32) answers a rising one. Between edges both halves idle below their thresholds, at about 5 uA in all.
 
