@@ -99,4 +99,12 @@ Budgets as simulated
 --------------------
 
 The figures are from the schematic, in the full sign-off run named in the
-README, where each row's worst corner is given.
+README, where each row's worst corner is given. The figures below come from the
+benches of that run.
+
+At no load and typical the regulator draws 76.2 uA (limit 100), of which
+slew_boost takes about 4.6 uA. The phase margin is at least 48.0 degrees from
+no load to 10 mA at the three corners, and supply rejection at 100 kHz and
+10 mA is at least 35.5 dB. Start-up to 90% takes at most 15.6 us, at
+slow_cold. The load step deviates by 250 to 276 mV against a 150 mV limit and
+settles within 1.2 us.

@@ -64,8 +64,8 @@ Sense finger outside the regulating state
 With the loop open and the gate pulled low, the main pass fingers are in
 triode but the sense finger, whose drain sits at an NMOS diode, is not. Its
 current then ran to about 0.5 mA and the tracked tail to 100 uA. The
-adaptive bench now sends the buffer's tracked current to a dummy node, so
-that it measures B alone. The same effect bounds the tail at start-up, which
+adaptive bench sent the buffer's tracked current to a dummy node, so that it
+measured B alone, until the tail's load share was removed. The same effect bounds the tail at start-up, which
 the row ``startup_tail_bound`` watches.
 
 Slow feedback node at slow_cold
