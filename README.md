@@ -36,44 +36,41 @@ The trim code is two's complement on trim3..trim0. Code 0000 is the nominal tap,
 
 ## Results
 
-The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) on 2026-12-25, on the schematic of this revision. Every figure comes from the schematic, with no layout extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons.
+The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) that `.ci/run` made on a clean clone on 2026-12-25, on the schematic of this revision. Every figure comes from the schematic, with no layout extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons, and rows with mismatch samples run them at the typical corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code, typical corner | at most 1.5 | 0.14625 | % | typical | 0.14625 | 0.14625 | met on the schematic |
-| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code | at most 1.5 | 0.35742 | % | fast_hot | 0.14625 | 0.35742 | met on the schematic |
-| largest output excursion during the 0.1 to 10 mA step and its return, error amplifier extracted | at most 150 | 378.21 | mV | fast_hot | 364 | 378.21 | missed on the schematic |
-| stretch goal for the same excursion | at most 80 | 378.21 | mV | fast_hot | 364 | 378.21 | missed on the schematic (stretch) |
-| time from the start of either edge until the output stays within 1% of its final value, error amplifier extracted | at most 2 | 1.6137 | us | fast_hot | 1.1473 | 1.6137 | met on the schematic |
-| loop phase margin, transistors | at least 45 |  | deg |  |  |  | not measured |
-| output error from 1.2 V after trim at 27 C, 3.0 V and 1 mA, then held from 0.1 to 10 mA at the corner | at most 1.5 | 0.74 | % | typical sample 28 | 0.0358 | 0.74 | met on the schematic |
-| input current at no load, enabled, divider included | at most 100 | 66.044 | uA | typical | 66.044 | 66.044 | met on the schematic |
-| rejection of input ripple at 100 kHz with a 10 mA load, transistors | at least 25 | 36.718 | dB | fast_hot | 36.718 | 46.783 | met on the schematic |
-| time from enable to 90% of the output, transistors | at most 20 | 15.233 | us | slow_cold | 5.7907 | 15.233 | met on the schematic |
-| highest output during start-up | at most 1.32 | 1.2013 | V | typical | 1.196 | 1.2013 | met on the schematic |
-| peak error amplifier tail current during start-up over its settled value | at most 10 | 1.0001 | x | slow_cold | 1 | 1.0001 | met on the schematic |
-| share of the pair's current difference fed back into the tail, at full input imbalance | at most 0.9 | 0.85603 |  | typical sample 13 | 0.82217 | 0.85603 | met on the schematic |
+| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code, typical corner | at most 1.5 | 0.19933 | % | typical | 0.19933 | 0.19933 | met on the schematic |
+| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code | at most 1.5 | 0.63042 | % | fast_hot | 0.0805 | 0.63042 | met on the schematic |
+| largest output excursion during the 0.1 to 10 mA step and its return, error amplifier extracted | at most 150 | 275.58 | mV | slow_cold | 249.53 | 275.58 | missed on the schematic |
+| stretch goal for the same excursion | at most 80 | 275.58 | mV | slow_cold | 249.53 | 275.58 | missed on the schematic (stretch) |
+| time from the start of either edge until the output stays within 1% of its final value, error amplifier extracted | at most 2 | 1.199 | us | slow_cold | 0.8102 | 1.199 | met on the schematic |
+| loop phase margin, transistors | at least 45 | 48.021 | deg | slow_cold iload=10m | 48.021 | 73.521 | met on the schematic |
+| output error from 1.2 V after trim at 27 C, 3.0 V and 1 mA, then held from 0.1 to 10 mA at the corner | at most 1.5 | 0.7433 | % | typical sample 21 | 0.0833 | 0.7433 | met on the schematic |
+| input current at no load, enabled, divider included | at most 100 | 76.185 | uA | typical | 76.185 | 76.185 | met on the schematic |
+| rejection of input ripple at 100 kHz with a 10 mA load, transistors | at least 25 | 35.533 | dB | fast_hot | 35.533 | 38.388 | met on the schematic |
+| time from enable to 90% of the output, transistors | at most 20 | 15.602 | us | slow_cold | 6.066 | 15.602 | met on the schematic |
+| highest output during start-up | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
+| peak error amplifier tail current during start-up over its settled value | at most 10 | 2.0368 | x | fast_hot | 1.7404 | 2.0368 | met on the schematic |
+| share of the pair's current difference fed back into the tail, at full input imbalance | at most 0.9 | 0.80737 |  | typical sample 6 | 0.77399 | 0.80737 | met on the schematic |
 | time from enable until the bias current reaches 90% of its settled value | at most 5 | 0.38459 | us | slow_cold | 0.028664 | 0.38459 | met on the schematic |
 | load-step deviation of the Verilog-A model against the transistors, parameters from block simulations at the same corner | at most 20 |  | % |  |  |  | not measured |
-| loop phase margin with only the divider's current, smaller of the fb and gate cuts | at least 45 | 50.61 | deg | fast_hot iload=0 | 50.61 | 58.228 | met on the schematic |
-| highest output after a 10 us disable at 10 mA | at most 1.32 | 1.2014 | V | typical | 1.2014 | 1.2014 | met on the schematic |
-| time from the second enable to 90% of the output | at most 20 | 9.6357 | us | typical | 9.6357 | 9.6357 | met on the schematic |
-| highest output while en falls and the regulator turns off at 10 mA | at most 1.32 | 1.2039 | V | typical | 1.2039 | 1.2039 | met on the schematic |
-| highest output when the amplifier output starts at 0 V | at most 1.32 | 1.2013 | V | typical | 1.2013 | 1.2013 | met on the schematic |
-| highest output while vin ramps to 2.4 or 3.6 V in 10 or 100 us with en high | at most 1.32 | 1.2003 | V | typical tramp=100u vfinal=3.6 | 1.1983 | 1.2003 | met on the schematic |
-| highest ref_soft while run_n still holds the amplifier off | at most 10 | 0.018625 | mV | fast_hot | 0.013997 | 0.018625 | met on the schematic |
+| loop phase margin with only the divider's current, smaller of the fb and gate cuts | at least 45 | 56.067 | deg | typical iload=0 | 56.067 | 56.888 | met on the schematic |
+| highest output after a 10 us disable at 10 mA | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
+| time from the second enable to 90% of the output | at most 20 | 15.599 | us | slow_cold | 6.0671 | 15.599 | met on the schematic |
+| highest output while en falls and the regulator turns off at 10 mA | at most 1.32 | 1.1978 | V | typical | 1.1923 | 1.1978 | met on the schematic |
+| highest output when the amplifier output starts at 0 V | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
+| highest output while vin ramps to 2.4 or 3.6 V in 10 or 100 us with en high | at most 1.32 | 1.2006 | V | slow_cold tramp=10u vfinal=2.4 | 1.1978 | 1.2006 | met on the schematic |
+| largest output peak-to-peak from 2 us after a 1 mA load step with 10 ns edges to the end of its 6 us hold, resting at 1 and at 9 mA | at most 12 | 1.267 | mV | slow_cold level=9m | 0.06 | 1.267 | met on the schematic |
+| largest output excursion while the input falls 0.3 V in 100 ns and comes back, static load 0.1 and 10 mA | at most 150 | 62.294 | mV | slow_cold iload=10m | 41.261 | 62.294 | met on the schematic |
+| charge that slew_boost moves at out within 2 us of each input edge, both halves, idle current removed; printed only | no limit | 0.019446 | pC | typical iload=100u | 0.01497 | 0.03025 | measured on the schematic (stretch) |
+| loop phase margin with one half of slew_boost held at about 5 uA by a bench current into its input (half 1 pull-down, half 2 pull-up), smaller of the fb and gate cuts | at least 45 |  | deg |  |  |  | not measured |
+| net static current from slew_boost into out, from a transient, with the amplifier output held at its 0.1 mA level | at most 20 | 10.394 | nA | typical sample 20 | 0.080922 | 10.394 | met on the schematic |
+| highest ref_soft while run_n still holds the amplifier off | at most 10 | 0.018654 | mV | fast_hot | 0.013906 | 0.018654 | met on the schematic |
 | worst tap ratio against 0.5 / (1 + 0.005 code) over the 16 codes | at most 0.05 | 0.012008 | % | typical | 0.012008 | 0.012008 | met on the schematic |
 | pole of the feedback node at the worst trim code | at least 50 | 199.78 | MHz | slow_cold | 199.78 | 241.43 | met on the schematic |
 
-The phase margin row has no figure, because the stability bench refuses the fb cut wherever the load-tracked tail closes a positive local loop (see `doc/phase_margin_attempts.rst`). The gate cut of the same run gave these margins in degrees:
-
-| Corner | no load | 0.1 mA | 0.3 mA | 1 mA | 3 mA | 10 mA |
-|---|---|---|---|---|---|---|
-| typical | 54.8 | 76.5 | 62.2 | 52.5 | 47.5 | 45.1 |
-| slow_cold | 58.2 | 72.6 | 62.7 | 55.5 | 51.5 | 50.1 |
-| fast_hot | 50.6 | 80.0 | 61.1 | 49.0 | 43.0 | 39.8 |
-
-At the typical corner the same run gave a load-step deviation of 369 mV with 1.15 us of settling, 46.8 dB of supply rejection at 100 kHz and 10 mA, and a quiescent current of 66.0 uA. The load step at typical is plotted in `doc/load_step.png`, drawn by `make` from the load_step bench on the schematic.
+The load step misses its row on the falling edge at every corner, and the attempts are recorded in `doc/load_step_attempts.rst`. The load step at typical is plotted in `doc/load_step.png`, drawn by `scripts/plot_load_step.tcl` from the load_step bench of the same run, on the schematic.
 
 ![Load step at typical, schematic](doc/load_step.png)
 
