@@ -280,3 +280,12 @@ tail at 2 uA the runaway stops where the feed devices leave saturation, and
 the adaptive bench, which reads B from the tail at full imbalance, reads at
 most 0.887 over 30 samples at typical. The fault is listed as open in
 ``signoff/pending`` until the bench reads B below saturation.
+
+Mend: the adaptive bench runs a second copy of the amplifier, loaded by its
+next stage, on half of the bias block's current, set by bench unit diodes at
+0.5 uA. There the tail of B = 0.8 settles near 5 uA, far below the feeds'
+saturation, and b_factor is the larger of the two readings. In signoff sim of
+the adaptive bench at typical over 30 samples the design reads 0.815 to 0.853
+(0.774 to 0.807 on the bias block's current alone); nominal slow_cold reads
+0.815 and fast_hot 0.831. A copy with the planted patch applied reads 0.918
+to 0.928 over the same 30 samples, so the row catches it again.

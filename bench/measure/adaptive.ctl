@@ -1,5 +1,8 @@
 * adaptive factor from the tail at balance and at full imbalance
+* Reads the vector tail and leaves B, the larger of the two imbalances, in
+* ad_b, or -1 with an error line when a tail level is missing or not positive.
 
+let ad_b = -1
 let ad_balanced = -1
 let ad_high = -1
 let ad_low = -1
@@ -12,8 +15,7 @@ if (ad_balanced > 0) & (ad_high > 0) & (ad_low > 0)
   let ad_b_high = 1 - ad_balanced/ad_high
   let ad_b_low = 1 - ad_balanced/ad_low
   echo "fb above ref: B = $&ad_b_high, fb below ref: B = $&ad_b_low"
-  let b_factor = max(ad_b_high, ad_b_low)
-  echo "b_factor = $&b_factor"
+  let ad_b = max(ad_b_high, ad_b_low)
 else
   echo "error: a tail current could not be measured"
 end

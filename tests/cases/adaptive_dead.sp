@@ -1,5 +1,5 @@
 adaptive factor with a dead tail
-* 4 mV balanced, 20 mV above, 18 mV below, so B is 0.8 and 0.778
+* the tail stays at 0 V, so no B can be read and no b_factor is printed
 vtail tailnode 0 0
 rtail tailnode 0 1k
 .control
@@ -12,5 +12,8 @@ set ad_high_to = 20u
 set ad_low_from = 26u
 set ad_low_to = 30u
 .include ../../bench/measure/adaptive.ctl
+if ad_b > -1
+  echo "b_factor = $&ad_b"
+end
 .endc
 .end

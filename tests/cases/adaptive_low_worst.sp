@@ -12,5 +12,8 @@ set ad_high_to = 20u
 set ad_low_from = 26u
 set ad_low_to = 30u
 .include ../../bench/measure/adaptive.ctl
+if ad_b > -1
+  echo "b_factor = $&ad_b"
+end
 .endc
 .end
