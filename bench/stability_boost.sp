@@ -2,53 +2,56 @@ bosun-rail loop stability with slew boost conducting
 .param iload=1m half=1
 .include ../circuit/bosun_rail.sp
 .include bosun_rail_probed.sp
-vsupply vin 0 {vdd}
-vrefsrc vref_src 0 {vref}
-rref vref_src vref 10k
-ven en_src 0 {vlogic}
-ren en_src en 1k
-vtrim trim_src 0 0
-rtrim0 trim_src trim0 1k
-rtrim1 trim_src trim1 1k
-rtrim2 trim_src trim2 1k
-rtrim3 trim_src trim3 1k
-xcload vout 0 cap_cmim w=258.2u l=258.2u
-xdut vin vout 0 vref en trim0 trim1 trim2 trim3 fb_amp gate_pass fb gate bosun_rail_probed
-bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.2)
+.include stability_fixture.sp
 
 * hold one half at 5 uA of output current
-* A bench current of 5 uA at out stands in for the half's output, and a slow
+* A bench current of 5 uA at out stands in for the half's output (it rises
+* with the bench clock below over the first 30 us, so that the start-up is
+* not pushed while the half is still off), and a slow
 * bench integrator sets the current at the half's input until the half
 * returns exactly that much, which is when fb sits on vref. By estimate the
-* integrator settles in about 10 us and has about 4% of the amplifier's gain at the
-* fb crossover. Half 1 is the pull-down, half 2 the pull-up.
+* integrator settles in about 10 us. The bench clock below stops it before
+* the operating point is taken, so it holds its value and is no part of the
+* AC loop at either cut. Half 1 is the pull-down, half 2 the pull-up.
 .param held=5u
-ihold_down 0 xdut.out {held*(half == 1)}
-ihold_up xdut.out 0 {held*(half == 2)}
-bservo 0 servo i=1e-6*(v(fb) - v(vref))*((half == 2) - (half == 1))
+iclk 0 clk 10.1n
+cclk clk 0 1p
+bclamp clk 0 i=1e-3*max(v(clk) - 1, 0)
+bhold_down 0 xdut.out i={held*(half == 1)}*min(v(clk)/0.3, 1)
+bhold_up xdut.out 0 i={held*(half == 2)}*min(v(clk)/0.3, 1)
+bservo 0 servo i=4e-6*min(max((1 - v(clk))/0.005, 0), 1)*(v(fb) - v(vref))*((half == 2) - (half == 1))
 cservo servo 0 4p
 rservo servo 0 1e12
 binject_down xdut.xslew.down_in 0 i=1e-6*max(v(servo), 0)*(half == 1)
 binject_up 0 xdut.xslew.up_in i=1e-6*max(v(servo), 0)*(half == 2)
 
-* probes at both cuts, x on the driving side
-vprobe_fb fb_amp fb dc 0 ac 0
-iprobe_fb 0 fb dc 0 ac 0
-vprobe_gate gate_pass gate dc 0 ac 0
-iprobe_gate 0 gate dc 0 ac 0
-.nodeset v(vout)=1.2 v(fb)=0.6 v(fb_amp)=0.6 v(xdut.ref_soft)={vref} v(xdut.xenable.soft_mid)={vref} v(xdut.xenable.switch_x)={vref} v(gate)={vdd-0.6-0.3*(iload>1m)}
+* damping of the held half's input while the operating point is found
+* The transient that settles the operating point would otherwise ring with a
+* conducting half's fast path for as long as it runs, which takes minutes.
+* A 1 kOhm and 20 pF shunt on each input takes most of Cd's current above
+* 8 MHz during that transient. The bench clock (clk above, 1 pF charged by
+* 10.1 nA) rises from 0 V to 1 V in 99 us and is clamped there. The shunt's
+* conductance, like the integrator's, is full below 0.995 V and falls to zero
+* at 1 V, so the last microsecond of the 100 us transient runs without it. In
+* DC the clock sits above 1 V, so the shunt carries no current and has no
+* slope at the operating point: it changes neither the operating point nor
+* the AC loop.
+bdamp_down xdut.xslew.down_in damp_down i=1e-3*min(max((1 - v(clk))/0.005, 0), 1)*(v(xdut.xslew.down_in) - v(damp_down))
+cdamp_down damp_down 0 20p
+rdamp_down damp_down 0 1e15
+bdamp_up xdut.xslew.up_in damp_up i=1e-3*min(max((1 - v(clk))/0.005, 0), 1)*(v(xdut.xslew.up_in) - v(damp_up))
+cdamp_up damp_up 0 20p
+rdamp_up damp_up 0 1e15
 
 .control
 set num_threads=1
 option method=gear
+.include measure/stability_op.ctl
 
-* take the operating point from a 100 us start-up
-* Plain op and its stepping can settle the enable logic and the soft-start
-* switch in a state that does not regulate, so the transient op is used alone.
-optran 0 0 0 100n 100u 0
-op
-let vout_dc = v(vout)
-echo "vout_dc_v = $&vout_dc"
+* the damping shunts and the integrator must be off at the operating point
+if v(clk) < 1
+  echo "error: the bench clock is below 1 V at the operating point, so the damping shunts and the integrator are still on"
+end
 
 * report the conducting half's output current
 let sb_down_ua = 1e6*@n.xdut.xslew.xpulldown.nsg13_hv_nmos[ids]
@@ -57,30 +60,6 @@ echo "pulldown_ua = $&sb_down_ua"
 echo "pullup_ua = $&sb_up_ua"
 let sb_inject_ua = v(servo)
 echo "inject_ua = $&sb_inject_ua"
-set vout_dc = "$&vout_dc"
-
-* cut at fb
-set lm_vprobe = vprobe_fb
-set lm_iprobe = iprobe_fb
-set lm_x = fb
-set lm_y = fb_amp
-set lm_name = fb
-.include measure/loop_margin.ctl
-set fb_margin = $lm_result
-set fb_crossover = $lm_result_freq
-set fb_dc_db = $lm_result_dc
-
-* cut at the gate
-set lm_vprobe = vprobe_gate
-set lm_iprobe = iprobe_gate
-set lm_x = gate
-set lm_y = gate_pass
-set lm_name = gate
-.include measure/loop_margin.ctl
-set gate_margin = $lm_result
-set gate_crossover = $lm_result_freq
-
-* report the smaller margin
-.include measure/margin_report.ctl
+.include measure/stability_cuts.ctl
 .endc
 .end

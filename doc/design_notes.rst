@@ -289,3 +289,46 @@ the adaptive bench at typical over 30 samples the design reads 0.815 to 0.853
 (0.774 to 0.807 on the bias block's current alone); nominal slow_cold reads
 0.815 and fast_hot 0.831. A copy with the planted patch applied reads 0.918
 to 0.928 over the same 30 samples, so the row catches it again.
+
+Stability bench with a half of slew_boost held
+----------------------------------------------
+
+Failure: with the pull-up half held, a point of the stability_boost bench
+took more than 15 minutes, and half of the points ended with vout far from
+1.2 V. The transient that finds the operating point rang with the held
+half's fast path for as long as it ran (a plain transient of the same deck
+with no damping took 5 minutes and stored 50,000 points; with the damping
+below, 7 seconds). A first damping, gated by ``time``, had no effect inside
+the transient operating point, which took as long as with no damping. A bench
+current of 5 uA at out, present from the first step, pushed the start-up
+down until the integrator had caught up, about 35 us at 10 mA, so the
+pull-down half at 10 mA had not settled by 100 us. The integrator on fb was
+also part of the AC loop at both cuts, so the earlier figure of 21 degrees at
+0.1 mA with the pull-down half held included a bench path.
+
+Fix: a bench clock node (1 pF charged by 10.1 nA, clamped at 1 V) gates a
+1 kOhm and 20 pF shunt on each half's input and the integrator, both on for
+the first 98.5 us and off in the last microsecond and in DC, where they carry
+no current and have no slope; the 5 uA at out rises with the same clock over
+30 us; the bench prints an error if the clock is below 1 V at the operating
+point. All 30 points now run in 3 min 43 s on 8 cores, and vout sits within
+1.2 V +- 18 mV at each. The stability and stability_boost benches now share
+the fixture (``bench/stability_fixture.sp``) and the control steps
+(``bench/measure/stability_op.ctl``, ``bench/measure/stability_cuts.ctl``);
+the stability bench's margins are unchanged to the printed digit at typical.
+
+slew_boost idle current at fast_hot
+-----------------------------------
+
+Failure: in signoff sim of the slew_boost bench at fast_hot over 30 samples,
+4 samples exceeded the 20 nA of static current into out, 34.2 nA at worst,
+all pull-down: the rectifier's idle passes three small mirrors, whose
+mismatch at 85 C gives the pull-down output a long tail (48.8 nA against the
+pull-up's 14.7 nA in the worst sample).
+
+Fix: xrepi_down is 40 um long instead of 20 um, which halves the replica
+current that sets the pull-down rectifier's idle. Over 30 samples at each
+corner the worst is now 17.7 nA (fast_hot), 13.1 nA at typical and 9.3 nA at
+slow_cold. The cost is about 1 ns of t_on (13.6 to 15.6 ns at typical) and
+11 mV of load-step deviation at typical (268 mV against 257 mV), a row that
+is open in any case.

@@ -187,16 +187,23 @@ from the schematic runs named in the README.
        the firing state.
      - Weakens the verification
      - The stability_boost bench holds one half's output at 5 uA with a slow
-       bench integrator on its input. Open: with a half conducting, the
-       margin at light load is far below 45 degrees, because the firing
-       state's gain has not been budgeted yet.
-     - Project row ``phase_margin_boost`` at five loads and each half, at
-       typical; the other corners are listed as open
+       bench integrator on its input, stopped before the operating point so
+       that it is no part of the AC loop. Open: with a half conducting, the
+       margin is 19.7 degrees at best and negative at most points, because a
+       linear half adds N Cd / C(out) to the fast path; a Cd small enough for
+       45 degrees leaves no kick (attempts 14 to 16 of the phase-margin
+       record).
+     - Project row ``phase_margin_boost`` at five loads, each half and every
+       corner, listed as open
+
    * - R19
      - A static current into out becomes an output offset through the
        pair's 14 uS: 25 nA moves vout by 0.3%.
      - Risks trimmed accuracy
-     - Each rectifier idles at 0.1 to 0.4 nA, set by a replica, so each
-       output idles at a few nA and the two halves balance.
+     - Each rectifier idles at a fraction of a nA, set by a replica, so each
+       output idles at a few nA at typical and the two halves balance. The
+       pull-down's replica current was halved (xrepi_down 40 um long) when
+       its mismatch tail at fast_hot reached 34 nA; all 90 samples are then
+       within 17.7 nA.
      - Project row ``slew_boost_idle`` at every corner with 30 mismatch
        samples, row ``trimmed_accuracy``

@@ -98,3 +98,49 @@ stability bench at the corners named, schematic.
 
 Attempts 1 to 4 bear on the first design, 5 to 11 and 13 on the tail without
 a load share, and 12 on the follower's source-gate voltage.
+
+Margin with slew_boost conducting
+---------------------------------
+
+The project row ``phase_margin_boost`` asks for the same 45 degrees with one
+half of slew_boost held at 5 uA of output current (stability_boost bench).
+It is not met. With the design as it stands (Cd 1 pF, pull-down gain 8,
+pull-up gain 32) the 30 points of ``signoff sim signoff/bosun_rail.toml
+stability_boost --corner typical,slow_cold,fast_hot`` give, on the
+schematic, 19.7 to -32.8 degrees with the pull-down half held (best at
+slow_cold and 0.1 mA) and -44.4 to -127.3 degrees with the pull-up half held.
+
+A conducting half is a linear current amplifier from vout through Cd into
+out, so it adds N Cd / C(out) to the fast path k = Cc / C(out) near 1. At
+10 mA the loop without the half has 49.6 degrees at typical, so any added
+fast-path gain of a few tenths costs the margin, while a kick needs N Cd /
+C(out) of several. The attempts below were run with the stability_boost
+bench and the load_step bench at typical, schematic, each on the design
+with the one change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - #
+     - Change
+     - Result
+   * - 14
+     - None (Cd 1 pF, gains 8 and 32)
+     - Pull-down half held: 13.9 degrees at 0.1 mA, -27.9 at 10 mA; pull-up
+       half held: -51.8 and -127.3. Load step 268 mV.
+   * - 15
+     - Cd 0.25 pF in both halves
+     - Pull-down: 54.8 degrees at 0.1 mA, 11.4 at 10 mA; pull-up: -11.3 and
+       -95.3. Load step 523 mV, because the kick fires only above four times
+       the rate.
+   * - 16
+     - Cd 0.25 pF and the pull-up gain 8 instead of 32
+     - Pull-up: 47.1 degrees at 0.1 mA, 3.0 at 10 mA. Load step 521 mV on
+       the falling edge and 696 mV on the release.
+
+No Cd and gain meet 45 degrees at 10 mA and still kick: the row stays open
+in ``signoff/pending`` with its figure. Meeting both needs a half whose
+small-signal gain while it conducts a few uA is far below its gain when it
+fires, an expanding current amplifier instead of a linear one, which is a
+change of the architecture.
