@@ -192,7 +192,7 @@ Rows
 
 The limit and verdict of each row on these testbenches, as signoff prints them.
 Rows run with mismatch samples are left out here (\`\`--samples 0\`\`), so the
-adaptive factor is printed without its row.
+adaptive factor and slew_boost's idle current are printed without their rows.
 
 [table {row corner value limit verdict} $row_rows]
 
