@@ -326,9 +326,16 @@ all pull-down: the rectifier's idle passes three small mirrors, whose
 mismatch at 85 C gives the pull-down output a long tail (48.8 nA against the
 pull-up's 14.7 nA in the worst sample).
 
-Fix: xrepi_down is 40 um long instead of 20 um, which halves the replica
-current that sets the pull-down rectifier's idle. Over 30 samples at each
-corner the worst is now 17.7 nA (fast_hot), 13.1 nA at typical and 9.3 nA at
-slow_cold. The cost is about 1 ns of t_on (13.6 to 15.6 ns at typical) and
-11 mV of load-step deviation at typical (268 mV against 257 mV), a row that
-is open in any case.
+Fix: the replica diode xrepd_down is 200 times xdiode_down instead of 100
+times, which lowers the current density that the replica stack asks of the
+pull-down rectifier. Over 30 samples at each corner the worst is now 14.3 nA
+(fast_hot), 12.0 nA at typical and 9.1 nA at slow_cold, and t_on is 13.1 to
+15.0 ns at typical (signoff sim of the slew_boost bench). Load step at
+fast_hot: 262 mV against 250 mV before, a row that is open in any case.
+
+A first fix made xrepi_down 40 um long instead of 20 um, halving the replica
+current. It held the idle row (17.7 nA worst), but in the full CI run the
+start-up of mismatch sample 17 in the trim bench at typical and the load step
+at fast_hot stopped with "timestep too small". The same two decks, run again
+with the 200-times replica diode and the 20 um xrepi_down, complete, and the
+trim bench over 30 samples at typical reads at most 0.717% after trim.

@@ -202,8 +202,8 @@ from the schematic runs named in the README.
      - Risks trimmed accuracy
      - Each rectifier idles at a fraction of a nA, set by a replica, so each
        output idles at a few nA at typical and the two halves balance. The
-       pull-down's replica current was halved (xrepi_down 40 um long) when
-       its mismatch tail at fast_hot reached 34 nA; all 90 samples are then
-       within 17.7 nA.
+       pull-down's replica diode is 200 times its rectifier diode, since
+       the mismatch tail at fast_hot reached 34 nA with 100 times; all 90
+       samples are then within 14.3 nA.
      - Project row ``slew_boost_idle`` at every corner with 30 mismatch
        samples, row ``trimmed_accuracy``
