@@ -14,7 +14,7 @@ bosun-rail loop stability with slew boost conducting
 * the operating point is taken, so it holds its value and is no part of the
 * AC loop at either cut. Half 1 is the pull-down, half 2 the pull-up.
 .param held=5u
-iclk 0 clk 10.1n
+bclk 0 clk i=10.1n
 cclk clk 0 1p
 bclamp clk 0 i=1e-3*max(v(clk) - 1, 0)
 bhold_down 0 xdut.out i={held*(half == 1)}*min(v(clk)/0.3, 1)

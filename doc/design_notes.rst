@@ -339,3 +339,20 @@ start-up of mismatch sample 17 in the trim bench at typical and the load step
 at fast_hot stopped with "timestep too small". The same two decks, run again
 with the 200-times replica diode and the 20 um xrepi_down, complete, and the
 trim bench over 30 samples at typical reads at most 0.717% after trim.
+
+Stability benches' operating point at the first point of the transient
+-----------------------------------------------------------------------
+
+Failure: after the replica diode of slew_boost's pull-down was doubled, the
+full CI run stopped the stability bench at typical and 10 mA and the
+stability_boost bench at typical, pull-down half and 0.1 mA with "timestep
+too small" at the operating point; the deck of the first, run again alone,
+showed the thermal node of a divider resistor (xdivider.xru0.dt) at NaN at
+the first point of the transient that finds the operating point, where every
+source starts at full value.
+
+Fix: that transient ramps the sources over its first 2 us (``optran ... 2u``
+in ``bench/measure/stability_op.ctl``). The same deck then converges in 6 s,
+and the stability margins at typical move by at most 0.2 degrees. The bench
+clock of stability_boost is a B-source current, which the ramp leaves alone,
+and the bench still finds the clock at 1 V at the operating point.
