@@ -7,6 +7,8 @@ bosun-rail loop stability
 .control
 set num_threads=1
 option method=gear
+* 50 us, three times the slowest start-up
+set st_settle = 50u
 .include measure/stability_op.ctl
 .include measure/stability_cuts.ctl
 .endc

@@ -46,6 +46,8 @@ rdamp_up damp_up 0 1e15
 .control
 set num_threads=1
 option method=gear
+* 100 us for the integrator to settle after the start-up
+set st_settle = 100u
 .include measure/stability_op.ctl
 
 * the damping shunts and the integrator must be off at the operating point

@@ -336,9 +336,24 @@ fast_hot: 262 mV against 250 mV before, a row that is open in any case.
 A first fix made xrepi_down 40 um long instead of 20 um, halving the replica
 current. It held the idle row (17.7 nA worst), but in the full CI run the
 start-up of mismatch sample 17 in the trim bench at typical and the load step
-at fast_hot stopped with "timestep too small". The same two decks, run again
-with the 200-times replica diode and the 20 um xrepi_down, complete, and the
-trim bench over 30 samples at typical reads at most 0.717% after trim.
+at fast_hot stopped with "timestep too small". A third way, xrepc_down twice
+as wide (a third of the clamp's current density) with the 100-times replica,
+held the idle row (13.9 nA worst) and ran the startup_disable bench at
+fast_hot in 1 min 49 s, but the load-step deck at fast_hot broke into a limit
+cycle on the falling edge: the two halves fired in turn every 23 ns, vout
+swung from -0.6 to 1.7 V, and the run stopped with "timestep too small" (read
+from the waveform of that deck). This is the firing-state limit cycle of the
+design review's R15, and it shows that the load step at fast_hot sits close
+to it: with a smaller pull-down idle it tips over (the mechanism was not
+traced further).
+The 200-times replica diode keeps the load step at fast_hot out of it (262 mV,
+settled in 0.80 us), but the transient benches at fast_hot run slower with it
+(startup_disable at fast_hot took 801 s in the CI run, against 132 s for the
+design before the change in signoff sim); why was not found.
+
+The same two decks that stopped, run again with the 200-times replica diode
+and the 20 um xrepi_down, complete, and the trim bench over 30 samples at
+typical reads at most 0.717% after trim.
 
 Stability benches' operating point at the first point of the transient
 -----------------------------------------------------------------------
@@ -353,6 +368,10 @@ source starts at full value.
 
 Fix: that transient ramps the sources over its first 2 us (``optran ... 2u``
 in ``bench/measure/stability_op.ctl``). The same deck then converges in 6 s,
-and the stability margins at typical move by at most 0.2 degrees. The bench
-clock of stability_boost is a B-source current, which the ramp leaves alone,
-and the bench still finds the clock at 1 V at the operating point.
+and the stability margins at typical move by 0.2 degrees at most (55.7 to 55.9
+at 3 mA). The bench clock of stability_boost is now a B-source current, and
+the bench still finds the clock at 1 V at the operating point. The stability
+bench's start-up is now 50 us, three times the slowest start-up, which gives
+the same margins at typical to the printed digit in half the time; the
+stability_boost bench keeps 100 us, since its integrator had not settled
+within 50 us with the pull-up half held at 1 and 10 mA.

@@ -156,7 +156,10 @@ from the schematic runs named in the README.
      - The pull-down half's threshold carries a filtered tenth of the sense
        current, so it fires less as the load grows, and its output gain is
        8. Neither half drives the gate, because a direct gate pull rang
-       inside the falling edge.
+       inside the falling edge. Open in part: the firing state has no
+       budget yet, and with the pull-down rectifier's idle lowered further
+       than in the design the load step at fast_hot broke into this limit
+       cycle (design notes, "slew_boost idle current at fast_hot").
      - Project row ``ringing`` (1 mA steps with 10 ns edges around 1 and
        10 mA) at every corner, row ``load_step_settling``
    * - R16
@@ -189,7 +192,7 @@ from the schematic runs named in the README.
      - The stability_boost bench holds one half's output at 5 uA with a slow
        bench integrator on its input, stopped before the operating point so
        that it is no part of the AC loop. Open: with a half conducting, the
-       margin is 19.7 degrees at best and negative at most points, because a
+       margin is 19.4 degrees at best and negative at most points, because a
        linear half adds N Cd / C(out) to the fast path; a Cd small enough for
        45 degrees leaves no kick (attempts 14 to 16 of the phase-margin
        record).
