@@ -326,40 +326,40 @@ all pull-down: the rectifier's idle passes three small mirrors, whose
 mismatch at 85 C gives the pull-down output a long tail (48.8 nA against the
 pull-up's 14.7 nA in the worst sample).
 
-Fix: the replica diode xrepd_down is 200 times xdiode_down instead of 100
-times, which lowers the current density that the replica stack asks of the
-pull-down rectifier. Over 30 samples at each corner the worst is now 14.3 nA
-(fast_hot), 12.0 nA at typical and 9.1 nA at slow_cold, and t_on is 13.1 to
-15.0 ns at typical (signoff sim of the slew_boost bench). Load step at
-fast_hot: 262 mV against 250 mV before, a row that is open in any case.
+Not fixed. Three attempts, each held the idle row and failed elsewhere:
 
-A first fix made xrepi_down 40 um long instead of 20 um, halving the replica
-current. It held the idle row (17.7 nA worst), but in the full CI run the
-start-up of mismatch sample 17 in the trim bench at typical and the load step
-at fast_hot stopped with "timestep too small". A third way, xrepc_down twice
-as wide (a third of the clamp's current density) with the 100-times replica,
-held the idle row (13.9 nA worst) and ran the startup_disable bench at
-fast_hot in 1 min 49 s, but the load-step deck at fast_hot broke into a limit
-cycle on the falling edge: the two halves fired in turn every 23 ns, vout
-swung from -0.6 to 1.7 V, and the run stopped with "timestep too small" (read
-from the waveform of that deck). This is the firing-state limit cycle of the
-design review's R15, and it shows that the load step at fast_hot sits close
-to it: with a smaller pull-down idle it tips over (the mechanism was not
-traced further).
-The 200-times replica diode keeps the load step at fast_hot out of it (262 mV,
-settled in 0.80 us), but the transient benches at fast_hot run slower with it
-(startup_disable at fast_hot took 801 s in the CI run, against 132 s for the
-design before the change in signoff sim); why was not found.
+1. xrepi_down 40 um long instead of 20 um, halving the replica current:
+   17.7 nA worst over 30 samples at each corner, but in the full CI run the
+   start-up of mismatch sample 17 in the trim bench at typical and the load
+   step at fast_hot stopped with "timestep too small".
+2. The replica diode xrepd_down 200 times xdiode_down instead of 100 times:
+   14.3 nA worst (fast_hot), 12.0 nA at typical and 9.1 nA at slow_cold, t_on
+   13.1 to 15.0 ns at typical, and every row of the full CI run as before
+   (load step 257, 275 and 262 mV). But the transient benches at fast_hot ran
+   several times slower (startup_disable at fast_hot 801 and 856 s in two CI
+   runs, against 132 s for the design in signoff sim; why was not found), and
+   ``.ci/run`` took 29 min 13 s and then 30 min 37 s on a clean clone, over
+   the 30 minutes that CI may take.
+3. xrepc_down twice as wide (a third of the clamp's current density) with the
+   100-times replica: 13.9 nA worst, and the startup_disable bench at
+   fast_hot ran in 1 min 49 s, but the load-step deck at fast_hot broke into a
+   limit cycle on the falling edge: the two halves fired in turn every 23 ns,
+   vout swung from -0.6 to 1.7 V, and the run stopped with "timestep too
+   small" (read from the waveform of that deck). This is the firing-state
+   limit cycle of the design review's R15, and it shows that the load step at
+   fast_hot sits close to it: with a smaller pull-down idle it tips over (the
+   mechanism was not traced further).
 
-The same two decks that stopped, run again with the 200-times replica diode
-and the 20 um xrepi_down, complete, and the trim bench over 30 samples at
-typical reads at most 0.717% after trim.
+The design keeps the 100-times replica and the 20 um xrepi_down, and the row
+``slew_boost_idle`` stays open in ``signoff/pending`` with its figure. A
+lower idle needs the firing state's budget first (R15), so that a later
+first kick cannot start the limit cycle.
 
 Stability benches' operating point at the first point of the transient
 -----------------------------------------------------------------------
 
-Failure: after the replica diode of slew_boost's pull-down was doubled, the
-full CI run stopped the stability bench at typical and 10 mA and the
+Failure: with the replica diode of slew_boost's pull-down doubled (attempt 2
+above), the full CI run stopped the stability bench at typical and 10 mA and the
 stability_boost bench at typical, pull-down half and 0.1 mA with "timestep
 too small" at the operating point; the deck of the first, run again alone,
 showed the thermal node of a divider resistor (xdivider.xru0.dt) at NaN at

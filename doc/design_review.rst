@@ -204,9 +204,9 @@ from the schematic runs named in the README.
        pair's 14 uS: 25 nA moves vout by 0.3%.
      - Risks trimmed accuracy
      - Each rectifier idles at a fraction of a nA, set by a replica, so each
-       output idles at a few nA at typical and the two halves balance. The
-       pull-down's replica diode is 200 times its rectifier diode, since
-       the mismatch tail at fast_hot reached 34 nA with 100 times; all 90
-       samples are then within 14.3 nA.
+       output idles at a few nA at typical and the two halves balance. Open:
+       at fast_hot the pull-down's mismatch tail reaches 34 nA; three ways
+       of lowering its idle held the row but stopped runs, slowed CI past
+       its time, or started the R15 limit cycle (design notes).
      - Project row ``slew_boost_idle`` at every corner with 30 mismatch
        samples, row ``trimmed_accuracy``
