@@ -9,6 +9,7 @@ set num_threads=1
 option method=gear
 * 50 us, three times the slowest start-up
 set st_settle = 50u
+set st_step = 100n
 .include measure/stability_op.ctl
 .include measure/stability_cuts.ctl
 .endc

@@ -27,13 +27,13 @@ Commands
 
 Run on 2026-12-25, one command for each crossing:
 
-    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner slow_cold_high_vin --samples 0 -j 2 --out build/crossings/slow_cold_high_vin
+    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner slow_cold_high_vin --samples 0 -j 8 --out build/crossings/slow_cold_high_vin
 
-    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner fast_hot_low_vin --samples 0 -j 2 --out build/crossings/fast_hot_low_vin
+    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner fast_hot_low_vin --samples 0 -j 8 --out build/crossings/fast_hot_low_vin
 
-    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner slow_cold_fast_passives --samples 0 -j 2 --out build/crossings/slow_cold_fast_passives
+    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner slow_cold_fast_passives --samples 0 -j 8 --out build/crossings/slow_cold_fast_passives
 
-    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner fast_hot_slow_passives --samples 0 -j 2 --out build/crossings/fast_hot_slow_passives
+    signoff sim crossings/bosun_rail_crossings.toml bias_start enable_sequence divider_taps divider_pole adaptive slew_boost regulation --corner fast_hot_slow_passives --samples 0 -j 8 --out build/crossings/fast_hot_slow_passives
 
 Figures
 -------
@@ -68,11 +68,11 @@ feedback_divider  divider_pole     slow_cold_high_vin       fb_pole_worst_mhz   
 error_amp         adaptive         slow_cold_high_vin       b_full_bias         0.817
 error_amp         adaptive         slow_cold_high_vin       b_half_bias         0.8448
 error_amp         adaptive         slow_cold_high_vin       b_factor            0.8448
-slew_boost        slew_boost       slow_cold_high_vin       idle_out_na         14.11
-slew_boost        slew_boost       slow_cold_high_vin       idle_out_signed_na  14.11
-slew_boost        slew_boost       slow_cold_high_vin       idle_ua             3.735
-slew_boost        slew_boost       slow_cold_high_vin       t_on_ns             13.89
-slew_boost        slew_boost       slow_cold_high_vin       off_out_na          6.108e-06
+slew_boost        slew_boost       slow_cold_high_vin       idle_out_na         8.865
+slew_boost        slew_boost       slow_cold_high_vin       idle_out_signed_na  8.865
+slew_boost        slew_boost       slow_cold_high_vin       idle_ua             3.771
+slew_boost        slew_boost       slow_cold_high_vin       t_on_ns             13.02
+slew_boost        slew_boost       slow_cold_high_vin       off_out_na          5.258e-06
 whole loop        regulation       slow_cold_high_vin       error_pct           0.3603
 bias              bias_start       fast_hot_low_vin         t90_us              0.2469
 bias              bias_start       fast_hot_low_vin         iunit_p_ua          1.322
@@ -98,12 +98,12 @@ feedback_divider  divider_pole     fast_hot_low_vin         fb_pole_worst_mhz   
 error_amp         adaptive         fast_hot_low_vin         b_full_bias         0.7347
 error_amp         adaptive         fast_hot_low_vin         b_half_bias         0.8116
 error_amp         adaptive         fast_hot_low_vin         b_factor            0.8116
-slew_boost        slew_boost       fast_hot_low_vin         idle_out_na         4.98
-slew_boost        slew_boost       fast_hot_low_vin         idle_out_signed_na  4.98
-slew_boost        slew_boost       fast_hot_low_vin         idle_ua             5.429
-slew_boost        slew_boost       fast_hot_low_vin         t_on_ns             15.81
+slew_boost        slew_boost       fast_hot_low_vin         idle_out_na         2.161
+slew_boost        slew_boost       fast_hot_low_vin         idle_out_signed_na  -2.161
+slew_boost        slew_boost       fast_hot_low_vin         idle_ua             5.78
+slew_boost        slew_boost       fast_hot_low_vin         t_on_ns             14.61
 slew_boost        slew_boost       fast_hot_low_vin         off_out_na          0.2867
-whole loop        regulation       fast_hot_low_vin         error_pct           0.3265
+whole loop        regulation       fast_hot_low_vin         error_pct           0.3227
 bias              bias_start       slow_cold_fast_passives  t90_us              0.3929
 bias              bias_start       slow_cold_fast_passives  iunit_p_ua          1.002
 bias              bias_start       slow_cold_fast_passives  iunit_n_ua          1.044
@@ -128,11 +128,11 @@ feedback_divider  divider_pole     slow_cold_fast_passives  fb_pole_worst_mhz   
 error_amp         adaptive         slow_cold_fast_passives  b_full_bias         0.7853
 error_amp         adaptive         slow_cold_fast_passives  b_half_bias         0.8154
 error_amp         adaptive         slow_cold_fast_passives  b_factor            0.8154
-slew_boost        slew_boost       slow_cold_fast_passives  idle_out_na         5.958
-slew_boost        slew_boost       slow_cold_fast_passives  idle_out_signed_na  5.958
-slew_boost        slew_boost       slow_cold_fast_passives  idle_ua             4.566
-slew_boost        slew_boost       slow_cold_fast_passives  t_on_ns             14.76
-slew_boost        slew_boost       slow_cold_fast_passives  off_out_na          4.028e-06
+slew_boost        slew_boost       slow_cold_fast_passives  idle_out_na         4.196
+slew_boost        slew_boost       slow_cold_fast_passives  idle_out_signed_na  4.196
+slew_boost        slew_boost       slow_cold_fast_passives  idle_ua             4.61
+slew_boost        slew_boost       slow_cold_fast_passives  t_on_ns             14.01
+slew_boost        slew_boost       slow_cold_fast_passives  off_out_na          2.846e-06
 whole loop        regulation       slow_cold_fast_passives  error_pct           0.1188
 bias              bias_start       fast_hot_slow_passives   t90_us              0.02591
 bias              bias_start       fast_hot_slow_passives   iunit_p_ua          1.031
@@ -158,12 +158,12 @@ feedback_divider  divider_pole     fast_hot_slow_passives   fb_pole_worst_mhz   
 error_amp         adaptive         fast_hot_slow_passives   b_full_bias         0.7685
 error_amp         adaptive         fast_hot_slow_passives   b_half_bias         0.831
 error_amp         adaptive         fast_hot_slow_passives   b_factor            0.831
-slew_boost        slew_boost       fast_hot_slow_passives   idle_out_na         6.959
-slew_boost        slew_boost       fast_hot_slow_passives   idle_out_signed_na  6.959
-slew_boost        slew_boost       fast_hot_slow_passives   idle_ua             4.41
-slew_boost        slew_boost       fast_hot_slow_passives   t_on_ns             14.87
+slew_boost        slew_boost       fast_hot_slow_passives   idle_out_na         6.794
+slew_boost        slew_boost       fast_hot_slow_passives   idle_out_signed_na  -6.794
+slew_boost        slew_boost       fast_hot_slow_passives   idle_ua             4.654
+slew_boost        slew_boost       fast_hot_slow_passives   t_on_ns             13.79
 slew_boost        slew_boost       fast_hot_slow_passives   off_out_na          0.272
-whole loop        regulation       fast_hot_slow_passives   error_pct           0.5911
+whole loop        regulation       fast_hot_slow_passives   error_pct           0.5851
 ================  ===============  =======================  ==================  ==========
 
 Rows
@@ -182,8 +182,8 @@ bias_startup        slow_cold_high_vin       0.02788 us    at most 5     met on 
 soft_start_hold     slow_cold_high_vin       0.0175341 mV  at most 10    met on the schematic
 trim_ratio          slow_cold_high_vin       0.0120075 %   at most 0.05  met on the schematic
 fb_pole             slow_cold_high_vin       315.731 MHz   at least 50   met on the schematic
-regulation_typical  fast_hot_low_vin         0.3265 %      at most 1.5   met on the schematic
-regulation          fast_hot_low_vin         0.3265 %      at most 1.5   met on the schematic
+regulation_typical  fast_hot_low_vin         0.32275 %     at most 1.5   met on the schematic
+regulation          fast_hot_low_vin         0.32275 %     at most 1.5   met on the schematic
 bias_startup        fast_hot_low_vin         0.246885 us   at most 5     met on the schematic
 soft_start_hold     fast_hot_low_vin         0.0172129 mV  at most 10    met on the schematic
 trim_ratio          fast_hot_low_vin         0.0120075 %   at most 0.05  met on the schematic
@@ -194,8 +194,8 @@ bias_startup        slow_cold_fast_passives  0.392947 us   at most 5     met on 
 soft_start_hold     slow_cold_fast_passives  0.0160549 mV  at most 10    met on the schematic
 trim_ratio          slow_cold_fast_passives  0.0120075 %   at most 0.05  met on the schematic
 fb_pole             slow_cold_fast_passives  183.472 MHz   at least 50   met on the schematic
-regulation_typical  fast_hot_slow_passives   0.591083 %    at most 1.5   met on the schematic
-regulation          fast_hot_slow_passives   0.591083 %    at most 1.5   met on the schematic
+regulation_typical  fast_hot_slow_passives   0.585083 %    at most 1.5   met on the schematic
+regulation          fast_hot_slow_passives   0.585083 %    at most 1.5   met on the schematic
 bias_startup        fast_hot_slow_passives   0.025906 us   at most 5     met on the schematic
 soft_start_hold     fast_hot_slow_passives   0.0159297 mV  at most 10    met on the schematic
 trim_ratio          fast_hot_slow_passives   0.0120075 %   at most 0.05  met on the schematic

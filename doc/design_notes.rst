@@ -375,3 +375,30 @@ bench's start-up is now 50 us, three times the slowest start-up, which gives
 the same margins at typical to the printed digit in half the time; the
 stability_boost bench keeps 100 us, since its integrator had not settled
 within 50 us with the pull-up half held at 1 and 10 mA.
+stability_boost bench's clock and start-up at fast_hot
+------------------------------------------------------
+
+Failure: in the clean-clone CI run of the design with the 100-times replica,
+two of the stability_boost bench's 30 points (fast_hot, 0.3 mA, both halves)
+gave no figure: the transient that finds the operating point stopped with
+"timestep too small", after ngspice warned that the matrix was singular at
+the bench clock. The clock was a current source into 1 pF with no DC path.
+Given a 100 GOhm DC path, the clock started at its clamp (1 V, the DC
+solution), so the damping shunts and the integrator were off from the start
+and the point settled at vout 0.74 V. Read at 5, 8 and 15 us of the start-up
+(the same deck with a shorter transient), the integrator had wound up to
+0.23 V on the start-up's low fb, and with the pull-up half the bench's hold
+current, drawn from out before the half conducted, took vout to 1.31 V 8 us
+in; both runs stopped between 8 and 15 us.
+
+Fix, in the bench only: the clock is 1 pF charged from 10 V through
+939.6 MOhm, which starts at 0 V and reaches 1 V at 99 us; the integrator
+starts at a clock of 0.25 V (24 us) and the hold current rises between 0.3
+and 0.4 V (29 to 39 us), after the slowest start-up. With these, fast_hot and
+10 mA stopped about 10 us in with the damping shunts on; the same deck ran
+through with 20 ns steps instead of 100 ns, with the shunts off, or with the
+clock held at 0 V, so the stop is the step control's and not the circuit's.
+The bench takes 20 ns steps (``st_step``). All 30 points then give a figure
+(``signoff sim`` of the bench at the three corners); the points that gave one
+before moved by less than 1 degree, and the row stays open. The bench's
+share of core time grew from about 35 to 58 core-minutes.

@@ -105,10 +105,16 @@ Margin with slew_boost conducting
 The project row ``phase_margin_boost`` asks for the same 45 degrees with one
 half of slew_boost held at 5 uA of output current (stability_boost bench).
 It is not met. With the design as it stands (Cd 1 pF, pull-down gain 8,
-pull-up gain 32) the 30 points of the stability_boost bench in the full
-``.ci/run`` on a clean clone give, on the schematic, 19.4 to -31.8 degrees
-with the pull-down half held (best at slow_cold and 0.1 mA) and -44.7 to
--126.7 degrees with the pull-up half held.
+pull-up gain 32) the 30 points of the stability_boost bench
+(``signoff sim signoff/bosun_rail.toml stability_boost --corner
+typical,slow_cold,fast_hot``, 2026-12-25) give, on the schematic, 19.4 to
+-31.8 degrees with the pull-down half held (best at slow_cold and 0.1 mA)
+and -44.1 to -126.1 degrees with the pull-up half held (worst at typical
+and 10 mA). In an earlier run two of the 30 points (fast_hot, 0.3 mA) gave
+no figure: the bench's transient operating point stopped with timestep too
+small. The bench clock now has a DC path, its integrator and hold current
+wait for the start-up, and its transient takes 20 ns steps (the bench's
+comments give each cause).
 
 A conducting half is a linear current amplifier from vout through Cd into
 out, so it adds N Cd / C(out) to the fast path k = Cc / C(out) near 1. At

@@ -1,11 +1,12 @@
 * operating point of the stability benches
-* take the operating point from a start-up of st_settle (set by the deck)
+* take the operating point from a start-up of st_settle with steps of
+* st_step (both set by the deck)
 * Plain op and its stepping can settle the enable logic and the soft-start
 * switch in a state that does not regulate, so the transient op is used alone.
 * The sources ramp up over its first 2 us: with every source at full value
 * from the first point, the divider resistors' thermal nodes went to NaN at
 * typical and 10 mA and the run stopped.
-optran 0 0 0 100n $st_settle 2u
+optran 0 0 0 $st_step $st_settle 2u
 op
 let vout_dc = v(vout)
 echo "vout_dc_v = $&vout_dc"
