@@ -107,7 +107,8 @@ half of slew_boost held at 5 uA of output current (stability_boost bench).
 It is not met. With the design as it stands (Cd 1 pF, pull-down gain 8,
 pull-up gain 32) the 30 points of the stability_boost bench
 (``signoff sim signoff/bosun_rail.toml stability_boost --corner
-typical,slow_cold,fast_hot``, 2026-12-25) give, on the schematic, 19.4 to
+typical,slow_cold,fast_hot``, and the same figures in the full ``.ci/run``
+on a clean clone, 2026-12-25) give, on the schematic, 19.4 to
 -31.8 degrees with the pull-down half held (best at slow_cold and 0.1 mA)
 and -44.1 to -126.1 degrees with the pull-up half held (worst at typical
 and 10 mA). In an earlier run two of the 30 points (fast_hot, 0.3 mA) gave

@@ -36,7 +36,7 @@ The trim code is two's complement on trim3..trim0. Code 0000 is the nominal tap,
 
 ## Results
 
-The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) that `.ci/run` made on a clean clone on 2026-12-25, on the schematic of this revision. Every figure comes from the schematic, with no layout extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons, and rows with mismatch samples run them at the typical corner.
+The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) that `.ci/run` made on a clean clone on 2026-12-25, on the schematic of this revision. Every figure comes from the schematic, with no layout extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons. The trimmed_accuracy and adaptive_factor rows run their 30 mismatch samples at the typical corner, and slew_boost_idle runs 30 samples at every corner. The run took 27 min 49 s on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,14 +45,14 @@ The table below is `spec/table.md` of the full run `signoff run signoff/bosun_ra
 | largest output excursion during the 0.1 to 10 mA step and its return, error amplifier extracted | at most 150 | 275.58 | mV | slow_cold | 249.53 | 275.58 | missed on the schematic |
 | stretch goal for the same excursion | at most 80 | 275.58 | mV | slow_cold | 249.53 | 275.58 | missed on the schematic (stretch) |
 | time from the start of either edge until the output stays within 1% of its final value, error amplifier extracted | at most 2 | 1.199 | us | slow_cold | 0.8102 | 1.199 | met on the schematic |
-| loop phase margin, transistors | at least 45 | 48.021 | deg | slow_cold iload=10m | 48.021 | 73.521 | met on the schematic |
+| loop phase margin, transistors | at least 45 | 48.02 | deg | slow_cold iload=10m | 48.02 | 73.522 | met on the schematic |
 | output error from 1.2 V after trim at 27 C, 3.0 V and 1 mA, then held from 0.1 to 10 mA at the corner | at most 1.5 | 0.7433 | % | typical sample 21 | 0.0833 | 0.7433 | met on the schematic |
 | input current at no load, enabled, divider included | at most 100 | 76.185 | uA | typical | 76.185 | 76.185 | met on the schematic |
 | rejection of input ripple at 100 kHz with a 10 mA load, transistors | at least 25 | 35.533 | dB | fast_hot | 35.533 | 38.388 | met on the schematic |
 | time from enable to 90% of the output, transistors | at most 20 | 15.602 | us | slow_cold | 6.066 | 15.602 | met on the schematic |
 | highest output during start-up | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
 | peak error amplifier tail current during start-up over its settled value | at most 10 | 2.0368 | x | fast_hot | 1.7404 | 2.0368 | met on the schematic |
-| share of the pair's current difference fed back into the tail, at full input imbalance | at most 0.9 | 0.80737 |  | typical sample 6 | 0.77399 | 0.80737 | met on the schematic |
+| share of the pair's current difference fed back into the tail, at full input imbalance | at most 0.9 | 0.8533 |  | typical sample 15 | 0.81492 | 0.8533 | met on the schematic |
 | time from enable until the bias current reaches 90% of its settled value | at most 5 | 0.38459 | us | slow_cold | 0.028664 | 0.38459 | met on the schematic |
 | load-step deviation of the Verilog-A model against the transistors, parameters from block simulations at the same corner | at most 20 |  | % |  |  |  | not measured |
 | loop phase margin with only the divider's current, smaller of the fb and gate cuts | at least 45 | 56.067 | deg | typical iload=0 | 56.067 | 56.888 | met on the schematic |
@@ -64,8 +64,8 @@ The table below is `spec/table.md` of the full run `signoff run signoff/bosun_ra
 | largest output peak-to-peak from 2 us after a 1 mA load step with 10 ns edges to the end of its 6 us hold, resting at 1 and at 9 mA | at most 12 | 1.267 | mV | slow_cold level=9m | 0.06 | 1.267 | met on the schematic |
 | largest output excursion while the input falls 0.3 V in 100 ns and comes back, static load 0.1 and 10 mA | at most 150 | 62.294 | mV | slow_cold iload=10m | 41.261 | 62.294 | met on the schematic |
 | charge that slew_boost moves at out within 2 us of each input edge, both halves, idle current removed; printed only | no limit | 0.019446 | pC | typical iload=100u | 0.01497 | 0.03025 | measured on the schematic (stretch) |
-| loop phase margin with one half of slew_boost held at about 5 uA by a bench current into its input (half 1 pull-down, half 2 pull-up), smaller of the fb and gate cuts | at least 45 |  | deg |  |  |  | not measured |
-| net static current from slew_boost into out, from a transient, with the amplifier output held at its 0.1 mA level | at most 20 | 10.394 | nA | typical sample 20 | 0.080922 | 10.394 | met on the schematic |
+| loop phase margin with one half of slew_boost held at about 5 uA by a bench current into its input (half 1 pull-down, half 2 pull-up), smaller of the fb and gate cuts | at least 45 | -126.13 | deg | typical half=2 iload=10m | -126.13 | 19.437 | missed on the schematic |
+| net static current from slew_boost into out, from a transient, with the amplifier output held at its 0.1 mA level | at most 20 | 34.199 | nA | fast_hot sample 14 | 0.080922 | 34.199 | missed on the schematic |
 | highest ref_soft while run_n still holds the amplifier off | at most 10 | 0.018654 | mV | fast_hot | 0.013906 | 0.018654 | met on the schematic |
 | worst tap ratio against 0.5 / (1 + 0.005 code) over the 16 codes | at most 0.05 | 0.012008 | % | typical | 0.012008 | 0.012008 | met on the schematic |
 | pole of the feedback node at the worst trim code | at least 50 | 199.78 | MHz | slow_cold | 199.78 | 241.43 | met on the schematic |
