@@ -316,6 +316,8 @@ point. All 30 points now run in 3 min 43 s on 8 cores, and vout sits within
 the fixture (``bench/stability_fixture.sp``) and the control steps
 (``bench/measure/stability_op.ctl``, ``bench/measure/stability_cuts.ctl``);
 the stability bench's margins are unchanged to the printed digit at typical.
+The clock, the integrator's start and the bench current's ramp were changed
+again later ("stability_boost bench's clock and start-up at fast_hot" below).
 
 slew_boost idle current at fast_hot
 -----------------------------------
