@@ -15,10 +15,9 @@ bosun-rail loop stability with slew boost conducting
 * on the start-up's low fb (0.23 V, 5 us in, at fast_hot and 0.3 mA), and a
 * bench current at out before the half conducts took vout to 1.31 V 8 us in
 * (fast_hot, pull-up half, 0.3 mA); both runs stopped with timestep too
-* small. The bench clock stops the
-* integrator before the operating point is taken, so it holds its value and
-* is no part of the AC loop at either cut. Half 1 is the pull-down, half 2
-* the pull-up.
+* small. The bench clock stops the integrator before the operating point is
+* taken, so it holds its value and is no part of the AC loop at either cut.
+* Half 1 is the pull-down, half 2 the pull-up.
 .param held=5u
 * bench clock: 1 pF charged from 10 V through 939.6 MOhm (10.6 nA at 0 V,
 * 9.6 nA at 1 V), so it rises nearly linearly from 0 V to 1 V in 99 us, and

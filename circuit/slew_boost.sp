@@ -32,7 +32,7 @@ xsensec_down d_down sense_slow vin vin sg13_hv_pmos w=2u l=1u ng=1   $ filtered 
 * xdiode_down carries about 0.4 nA, set by the replica stack below it.
 xdiode_down d_down d_down vin vin sg13_hv_pmos w=1u l=0.5u ng=1   $ small and short, a few fF on d_down
 xclamp_down vss hold_down d_down d_down sg13_hv_pmos w=4u l=1u ng=1   $ wide enough to sink the whole threshold excess at a small overdrive
-xrepd_down rep_down rep_down vin vin sg13_hv_pmos w=100u l=0.5u ng=10    $ 100 times xdiode_down
+xrepd_down rep_down rep_down vin vin sg13_hv_pmos w=100u l=0.5u ng=10    $ 100 times xdiode_down, for its 0.4 nA idle; 200 times lowered the fast_hot idle tail but slowed the fast_hot transients (design notes)
 xrepc_down hold_down hold_down rep_down rep_down sg13_hv_pmos w=0.6u l=1u ng=1   $ two thirds of the current density of xclamp_down
 xrepi_down hold_down nbias vss vss sg13_hv_nmos w=1u l=20u ng=1     $ about 0.09 uA
 

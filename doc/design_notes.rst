@@ -387,11 +387,13 @@ gave no figure: the transient that finds the operating point stopped with
 the bench clock. The clock was a current source into 1 pF with no DC path.
 Given a 100 GOhm DC path, the clock started at its clamp (1 V, the DC
 solution), so the damping shunts and the integrator were off from the start
-and the point settled at vout 0.74 V. Read at 5, 8 and 15 us of the start-up
-(the same deck with a shorter transient), the integrator had wound up to
-0.23 V on the start-up's low fb, and with the pull-up half the bench's hold
-current, drawn from out before the half conducted, took vout to 1.31 V 8 us
-in; both runs stopped between 8 and 15 us.
+and the point settled at vout 0.74 V. The start-up was then read at a few
+times (the same deck with a shorter transient). With a clock that starts at
+0 V (1 pF charged through a resistor), the integrator, on from the start,
+had wound up to 0.23 V on the start-up's low fb 5 us in, and the run
+stopped before 20 us. With the integrator held off until the clock reached
+0.3 V, the pull-up half's hold current, drawn from out before the half
+conducted, took vout to 1.31 V 8 us in, and the run stopped before 15 us.
 
 Fix, in the bench only: the clock is 1 pF charged from 10 V through
 939.6 MOhm, which starts at 0 V and reaches 1 V at 99 us; the integrator
@@ -403,4 +405,6 @@ clock held at 0 V, so the stop is the step control's and not the circuit's.
 The bench takes 20 ns steps (``st_step``). All 30 points then give a figure
 (``signoff sim`` of the bench at the three corners); the points that gave one
 before moved by less than 1 degree, and the row stays open. The bench's
-share of core time grew from about 35 to 58 core-minutes.
+share of core time grew from about 35 core-minutes with 100 ns steps to 58
+with 20 ns steps (user time of ``signoff sim`` of the bench at the three
+corners).
