@@ -11,7 +11,12 @@ iload vout 0 pwl(0 0 20u 0 21u {level} 50u {level} 50.01u {level+1m} 56u {level+
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vout)
-tran 1n 62u
+
+* run with steps of at most 5 ns
+* Steps held at 1 ns took 62,000 points, most of them in the start-up. At
+* 5 ns the ripple moved by 0.11 mV at most, at slow_cold and 9 mA, whose
+* window opens while the output is still 1.3 mV below its settled level.
+tran 1n 62u 0 5n
 
 * edges at 50 and 56 us, each held 6 us, judged from 2 us after the edge
 set rg_edges = ( 50u 56u )

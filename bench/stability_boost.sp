@@ -59,23 +59,33 @@ set num_threads=1
 option method=gear
 * 100 us for the integrator to settle after the start-up
 set st_settle = 100u
-* 20 ns steps: with 100 ns steps the start-up at fast_hot and 10 mA stopped
-* with timestep too small about 10 us in, with the damping shunts on
-set st_step = 20n
+* 50 ns steps
+* With 100 ns steps the start-up at fast_hot and 10 mA stopped with timestep
+* too small about 10 us in, with the damping shunts on. With 50 ns steps the
+* 30 margins stayed within 0.06 degrees of those with 20 ns steps.
+set st_step = 50n
 .include measure/stability_op.ctl
+.include measure/stability_cuts.ctl
 
-* the damping shunts and the integrator must be off at the operating point
-if v(clk) < 1
-  echo "error: the bench clock is below 1 V at the operating point, so the damping shunts and the integrator are still on"
+* report vout at the operating point
+let vout_dc = op1.vout
+echo "vout_dc_v = $&vout_dc"
+
+* the damping shunts and the integrator must be off at every operating point
+foreach op_plot op1 op2 op3 op4
+  setplot $op_plot
+  if v(clk) < 1
+    echo "error: the bench clock is below 1 V at the operating point of $op_plot, so the damping shunts and the integrator are still on"
+  end
 end
 
 * report the conducting half's output current
+* The devices keep the operating point of the last AC analysis, plot op4.
 let sb_down_ua = 1e6*@n.xdut.xslew.xpulldown.nsg13_hv_nmos[ids]
 let sb_up_ua = 1e6*@n.xdut.xslew.xpullup.nsg13_hv_pmos[ids]
 echo "pulldown_ua = $&sb_down_ua"
 echo "pullup_ua = $&sb_up_ua"
 let sb_inject_ua = v(servo)
 echo "inject_ua = $&sb_inject_ua"
-.include measure/stability_cuts.ctl
 .endc
 .end

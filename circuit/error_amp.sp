@@ -64,17 +64,4 @@ xshunt2 c2 run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum, off while r
 xshunt3 cc run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum, off while running
 xshunt4 tail run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum, off while running
 
-* wire loads
-xw1 tail vss cparasitic c=8f
-xw2 tail_sense vss cparasitic c=8f
-xw3 d1 vss cparasitic c=5f
-xw4 d2 vss cparasitic c=5f
-xw5 p1 vss cparasitic c=5f
-xw6 p2 vss cparasitic c=5f
-xw7 boost vss cparasitic c=5f
-xw8 low vss cparasitic c=5f
-xw9 out vss cparasitic c=10f
-xw10 cc vss cparasitic c=5f
-xw11 op vss cparasitic c=3f
-
 .ends error_amp

@@ -7,7 +7,10 @@
 * from the first point, the divider resistors' thermal nodes went to NaN at
 * typical and 10 mA and the run stopped.
 optran 0 0 0 $st_step $st_settle 2u
-op
-let vout_dc = v(vout)
-echo "vout_dc_v = $&vout_dc"
-set vout_dc = "$&vout_dc"
+
+* keep the operating point of each AC analysis
+* Every AC analysis runs the transient op again from the start, so the deck
+* runs no op of its own. The first AC analysis of the cuts leaves its
+* operating point in plot op1, which the margin report reads for vout.
+option keepopinfo
+set vout_dc = "op1.vout"
