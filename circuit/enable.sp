@@ -51,11 +51,11 @@ xsoft_c ref_soft vss cap_cmim w=36.5u l=36.5u $ 2 pF, forty times the amplifier 
 xhold ref_soft run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ leaks more than the stacked switch, still tens of pA at 85 C
 
 * wire loads
-xcw1 shift_n vss cparasitic c=3f
-xcw2 en_hv vss cparasitic c=3f
-xcw3 ready_b vss cparasitic c=2f
-xcw4 ready_s vss cparasitic c=3f
-xcw5 run vss cparasitic c=3f
-xcw6 switch_x vss cparasitic c=1f
-xcw7 soft_mid vss cparasitic c=3f
+xcw1 shift_n vss cparasitic c=3f $ short local net
+xcw2 en_hv vss cparasitic c=3f $ short local net, three gates
+xcw3 ready_b vss cparasitic c=2f $ inside the Schmitt trigger
+xcw4 ready_s vss cparasitic c=3f $ short local net, two gates
+xcw5 run vss cparasitic c=3f $ to the two switch gates
+xcw6 switch_x vss cparasitic c=1f $ between stacked switches
+xcw7 soft_mid vss cparasitic c=3f $ switch to the soft-start resistor
 .ends enable

@@ -30,8 +30,8 @@ xrunn run run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum inverter
 xhold gate run vin vin sg13_hv_pmos w=10u l=0.45u ng=2   $ pulls 5 pF of gate to vin within 100 ns
 
 * wire loads
-xw1 gate vss cparasitic c=30f
-xw2 sense vss cparasitic c=10f
-xw3 mirror vss cparasitic c=5f
+xw1 gate vss cparasitic c=30f   $ follower source to the pass-device gate bus
+xw2 sense vss cparasitic c=10f  $ sense finger to the diode
+xw3 mirror vss cparasitic c=5f  $ short local net
 
 .ends gate_buffer

@@ -67,11 +67,11 @@ xrunp run run_n vin vin sg13_hv_pmos w=1u l=0.45u ng=1   $ minimum inverter
 xrunn run run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ minimum inverter
 
 * wire loads
-xw1 down_in vss cparasitic c=5f
-xw2 up_in vss cparasitic c=5f
-xw3 x_down vss cparasitic c=5f
-xw4 y_up vss cparasitic c=5f
-xw5 d_down vss cparasitic c=2f
-xw6 d_up vss cparasitic c=2f
+xw1 down_in vss cparasitic c=5f   $ coupling capacitor to its input
+xw2 up_in vss cparasitic c=5f     $ coupling capacitor to its input
+xw3 x_down vss cparasitic c=5f    $ mirror gate across the output devices
+xw4 y_up vss cparasitic c=5f      $ mirror gate across the output devices
+xw5 d_down vss cparasitic c=2f    $ short local net
+xw6 d_up vss cparasitic c=2f      $ short local net
 
 .ends slew_boost

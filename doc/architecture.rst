@@ -5,7 +5,8 @@ bosun-rail is a capacitor-less 1.2 V low-dropout regulator for SG13G2. It runs
 from 2.4 to 3.6 V between -20 and 85 C and feeds up to 10 mA into a rail with a
 100 pF cap_cmim. Every block is one hand-written SPICE subcircuit in
 ``circuit/``. Every transistor is sg13_hv, resistors are rhigh or rppd and
-capacitors cap_cmim. The bias block sets 1 uA unit currents (PMOS unit w=2u
+capacitors cap_cmim. The error amplifier is also drawn (see "Error amplifier
+layout"), and every testbench simulates its extracted netlist. The bias block sets 1 uA unit currents (PMOS unit w=2u
 l=2u on pbias, NMOS unit w=1u l=2u on nbias), constant-gm, about 0.73 to
 1.4 uA over the corners.
 
@@ -20,8 +21,8 @@ Blocks
      - Contents
    * - bosun_rail
      - vin vout vss vref en trim0..3
-     - Wires the blocks. Cc 1.5 pF from vout to cc, Cff 1 pF from vin to out,
-       estimated wire loads.
+     - Wires the blocks. Cc 1.8 pF from vout to cc, Cff 1.75 pF from vin to
+       out, estimated wire loads.
    * - enable
      - vin vss en vref ready ref_soft on_n run_n
      - hv NMOS level shifter on en with a 3.3 MOhm rhigh pull-up (under 2 uA
@@ -98,13 +99,13 @@ add almost nothing to the loop gain.
 Budgets as simulated
 --------------------
 
-The figures are from the schematic, in the full sign-off run named in the
-README, where each row's worst corner is given. The figures below come from the
-benches of that run.
+The figures are from the full sign-off run named in the README, with the error
+amplifier extracted and the other blocks as schematics, where each row's worst
+corner is given. The figures below come from the benches of that run.
 
 At no load and typical the regulator draws 76.2 uA (limit 100), of which
-slew_boost takes about 4.6 uA. The phase margin is at least 48.0 degrees from
+slew_boost takes about 4.6 uA. The phase margin is at least 48.86 degrees from
 no load to 10 mA at the three corners, and supply rejection at 100 kHz and
-10 mA is at least 35.5 dB. Start-up to 90% takes at most 15.6 us, at
-slow_cold. The load step deviates by 250 to 276 mV against a 150 mV limit and
-settles within 1.2 us.
+10 mA is at least 35.4 dB. Start-up to 90% takes at most 15.6 us, at
+slow_cold. The load step deviates by 246 to 277 mV against a 150 mV limit and
+settles within 1.21 us.

@@ -45,9 +45,10 @@ p1, p2                    xdiode, xsource, xoutp and xmixp
 boost, low                xsub and xfeed
 ========================  ==================================================
 
-Every row ends in dummies whose gate, source and drain are tied to the row's
-rail, so the outer fingers of each device see the same neighbours as the inner
-ones.
+Each mirror row and each row of the quad ends in dummies whose gate, source
+and drain are tied to the row's rail, so the outer fingers of each device see
+the same neighbours as the inner ones. The small devices (cascode bias, run
+switches, shunts and the output cascodes) have no dummies.
 
 Ports
 -----
@@ -89,7 +90,8 @@ dummies whose gate, source and drain are one net. Every capacitor of the
 extraction is kept. The merged netlist is the ``extracted`` key of the error
 amplifier in both configurations, so signoff checks it against the schematic
 before it is simulated. Run side by side, the load step at typical took 184 s
-with the merged netlist and 172 s with the schematic.
+with a first merged netlist (whose drain and source areas were swapped, since
+mended) and 172 s with the schematic.
 
 Kit rules measured by the project
 ---------------------------------

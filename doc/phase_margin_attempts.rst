@@ -11,8 +11,8 @@ so the fb cut is valid at every point, and k = Cc / C(out) near 1 (Cc 1.8 pF,
 Cff 1.75 pF, with a 2 uA fixed tail) holds the gate cut at 10 mA. The smallest
 margin is 48.0 degrees, at slow_cold and 10 mA, and the smallest at typical is
 49.7 degrees at 10 mA (stability bench, signoff sim at each corner, schematic
-with slew_boost idle). Each point of the full run is
-in the README.
+with slew_boost idle). With the error amplifier extracted, the full run named
+in the README gives 48.86 degrees at worst, at slow_cold and 10 mA.
 
 Before the tail lost its load share, the fb cut had a right-half-plane pole
 at 10 of the 15 points, where the tracked tail closed a positive local loop

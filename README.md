@@ -1,6 +1,6 @@
 # bosun-rail
 
-bosun-rail is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, delivered as a hard macro for a wearable health-patch chip. It runs from 2.4 to 3.6 V between -20 and 85 C and feeds up to 10 mA into a rail that carries a 100 pF cap_cmim. The error amplifier is a PMOS source-coupled pair with adaptive biasing: current-subtraction mirrors return 0.8 of the difference of the pair's currents to its tail, so the slew current grows with the error while the quiescent tail stays at 2 uA. A PMOS source follower drives the gate of a 3 mm sg13_hv PMOS pass device, and an rhigh divider with a 4-bit trim closes the loop.
+bosun-rail is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, delivered as a hard macro for a wearable health-patch chip. It runs from 2.4 to 3.6 V between -20 and 85 C and feeds up to 10 mA into a rail that carries a 100 pF cap_cmim. The error amplifier is a PMOS source-coupled pair with adaptive biasing: current-subtraction mirrors return 0.8 of the difference of the pair's currents to its tail, so the slew current grows with the error while the quiescent tail stays at 2 uA. A PMOS source follower drives the gate of a 3 mm sg13_hv PMOS pass device, and an rhigh divider with a 4-bit trim closes the loop. The error amplifier and its mirrors are drawn in Magic from the kit's device generators (`doc/layout.rst`), and every testbench simulates its extracted netlist.
 
 ```
  en ──► enable ──on_n──► bias ──pbias, nbias──► (all blocks)
@@ -36,49 +36,57 @@ The trim code is two's complement on trim3..trim0. Code 0000 is the nominal tap,
 
 ## Results
 
-The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) that `.ci/run` made on a clean clone on 2026-12-25, on the schematic of this revision. Every figure comes from the schematic, with no layout extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons. The trimmed_accuracy and adaptive_factor rows run their 30 mismatch samples at the typical corner, and slew_boost_idle runs 30 samples at every corner. The run took 27 min 49 s on 8 cores.
+The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) that `.ci/run` made on a clean clone on 2026-12-25. In that run the error amplifier is its extracted layout (capacitance only, fingers merged as `doc/layout.rst` describes) and every other block is its schematic with estimated wire loads. signoff marks a row "on the schematic" whenever any block of its testbench is still a schematic, so every row below reads so, although each testbench that contains the amplifier (all but bias_start, divider_taps, divider_pole, enable_sequence and slew_boost) simulates it extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons. The trimmed_accuracy and adaptive_factor rows run their 30 mismatch samples at the typical corner, and slew_boost_idle runs 30 samples at every corner. The whole `.ci/run` took 17 min 03 s on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code, typical corner | at most 1.5 | 0.19933 | % | typical | 0.19933 | 0.19933 | met on the schematic |
-| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code | at most 1.5 | 0.63042 | % | fast_hot | 0.0805 | 0.63042 | met on the schematic |
-| largest output excursion during the 0.1 to 10 mA step and its return, error amplifier extracted | at most 150 | 275.58 | mV | slow_cold | 249.53 | 275.58 | missed on the schematic |
-| stretch goal for the same excursion | at most 80 | 275.58 | mV | slow_cold | 249.53 | 275.58 | missed on the schematic (stretch) |
-| time from the start of either edge until the output stays within 1% of its final value, error amplifier extracted | at most 2 | 1.199 | us | slow_cold | 0.8102 | 1.199 | met on the schematic |
-| loop phase margin, transistors | at least 45 | 48.02 | deg | slow_cold iload=10m | 48.02 | 73.522 | met on the schematic |
-| output error from 1.2 V after trim at 27 C, 3.0 V and 1 mA, then held from 0.1 to 10 mA at the corner | at most 1.5 | 0.7433 | % | typical sample 21 | 0.0833 | 0.7433 | met on the schematic |
+| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code | at most 1.5 | 0.63042 | % | fast_hot | 0.080417 | 0.63042 | met on the schematic |
+| largest output excursion during the 0.1 to 10 mA step and its return, error amplifier extracted | at most 150 | 277.14 | mV | slow_cold | 245.86 | 277.14 | missed on the schematic |
+| stretch goal for the same excursion | at most 80 | 277.14 | mV | slow_cold | 245.86 | 277.14 | missed on the schematic (stretch) |
+| time from the start of either edge until the output stays within 1% of its final value, error amplifier extracted | at most 2 | 1.2096 | us | slow_cold | 0.80683 | 1.2096 | met on the schematic |
+| loop phase margin, transistors | at least 45 | 48.86 | deg | slow_cold iload=10m | 48.86 | 73.839 | met on the schematic |
+| output error from 1.2 V after trim at 27 C, 3.0 V and 1 mA, then held from 0.1 to 10 mA at the corner | at most 1.5 | 0.7633 | % | typical sample 25 | 0.0917 | 0.7633 | met on the schematic |
 | input current at no load, enabled, divider included | at most 100 | 76.185 | uA | typical | 76.185 | 76.185 | met on the schematic |
-| rejection of input ripple at 100 kHz with a 10 mA load, transistors | at least 25 | 35.533 | dB | fast_hot | 35.533 | 38.388 | met on the schematic |
-| time from enable to 90% of the output, transistors | at most 20 | 15.602 | us | slow_cold | 6.066 | 15.602 | met on the schematic |
+| rejection of input ripple at 100 kHz with a 10 mA load, transistors | at least 25 | 35.44 | dB | fast_hot | 35.44 | 38.086 | met on the schematic |
+| time from enable to 90% of the output, transistors | at most 20 | 15.606 | us | slow_cold | 6.0645 | 15.606 | met on the schematic |
 | highest output during start-up | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
-| peak error amplifier tail current during start-up over its settled value | at most 10 | 2.0368 | x | fast_hot | 1.7404 | 2.0368 | met on the schematic |
-| share of the pair's current difference fed back into the tail, at full input imbalance | at most 0.9 | 0.8533 |  | typical sample 15 | 0.81492 | 0.8533 | met on the schematic |
+| peak error amplifier tail current during start-up over its settled value | at most 10 | 2.0232 | x | fast_hot | 1.6949 | 2.0232 | met on the schematic |
+| share of the pair's current difference fed back into the tail, at full input imbalance | at most 0.9 | 0.85191 |  | typical sample 5 | 0.82235 | 0.85191 | met on the schematic |
 | time from enable until the bias current reaches 90% of its settled value | at most 5 | 0.38459 | us | slow_cold | 0.028664 | 0.38459 | met on the schematic |
 | load-step deviation of the Verilog-A model against the transistors, parameters from block simulations at the same corner | at most 20 |  | % |  |  |  | not measured |
-| loop phase margin with only the divider's current, smaller of the fb and gate cuts | at least 45 | 56.067 | deg | typical iload=0 | 56.067 | 56.888 | met on the schematic |
+| loop phase margin with only the divider's current, smaller of the fb and gate cuts | at least 45 | 56.29 | deg | typical iload=0 | 56.29 | 57.104 | met on the schematic |
 | highest output after a 10 us disable at 10 mA | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
-| time from the second enable to 90% of the output | at most 20 | 15.599 | us | slow_cold | 6.0671 | 15.599 | met on the schematic |
-| highest output while en falls and the regulator turns off at 10 mA | at most 1.32 | 1.1978 | V | typical | 1.1923 | 1.1978 | met on the schematic |
+| time from the second enable to 90% of the output | at most 20 | 15.602 | us | slow_cold | 6.0655 | 15.602 | met on the schematic |
+| highest output while en falls and the regulator turns off at 10 mA | at most 1.32 | 1.1989 | V | typical | 1.1929 | 1.1989 | met on the schematic |
 | highest output when the amplifier output starts at 0 V | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
 | highest output while vin ramps to 2.4 or 3.6 V in 10 or 100 us with en high | at most 1.32 | 1.2006 | V | slow_cold tramp=10u vfinal=2.4 | 1.1978 | 1.2006 | met on the schematic |
-| largest output peak-to-peak from 2 us after a 1 mA load step with 10 ns edges to the end of its 6 us hold, resting at 1 and at 9 mA | at most 12 | 1.267 | mV | slow_cold level=9m | 0.06 | 1.267 | met on the schematic |
-| largest output excursion while the input falls 0.3 V in 100 ns and comes back, static load 0.1 and 10 mA | at most 150 | 62.294 | mV | slow_cold iload=10m | 41.261 | 62.294 | met on the schematic |
-| charge that slew_boost moves at out within 2 us of each input edge, both halves, idle current removed; printed only | no limit | 0.019446 | pC | typical iload=100u | 0.01497 | 0.03025 | measured on the schematic (stretch) |
-| loop phase margin with one half of slew_boost held at about 5 uA by a bench current into its input (half 1 pull-down, half 2 pull-up), smaller of the fb and gate cuts | at least 45 | -126.13 | deg | typical half=2 iload=10m | -126.13 | 19.437 | missed on the schematic |
+| largest output peak-to-peak from 2 us after a 1 mA load step with 10 ns edges to the end of its 6 us hold, resting at 1 and at 9 mA | at most 12 | 1.289 | mV | slow_cold level=1m | 0.042 | 1.289 | met on the schematic |
+| largest output excursion while the input falls 0.3 V in 100 ns and comes back, static load 0.1 and 10 mA | at most 150 | 60.545 | mV | slow_cold iload=10m | 40.868 | 60.545 | met on the schematic |
+| charge that slew_boost moves at out within 2 us of each input edge, both halves, idle current removed; printed only | no limit | 0.019436 | pC | typical iload=100u | 0.014964 | 0.030232 | measured on the schematic (stretch) |
+| loop phase margin with one half of slew_boost held at about 5 uA by a bench current into its input (half 1 pull-down, half 2 pull-up), smaller of the fb and gate cuts | at least 45 | -126.06 | deg | typical half=2 iload=10m | -126.06 | 19.16 | missed on the schematic |
 | net static current from slew_boost into out, from a transient, with the amplifier output held at its 0.1 mA level | at most 20 | 34.199 | nA | fast_hot sample 14 | 0.080922 | 34.199 | missed on the schematic |
 | highest ref_soft while run_n still holds the amplifier off | at most 10 | 0.018654 | mV | fast_hot | 0.013906 | 0.018654 | met on the schematic |
 | worst tap ratio against 0.5 / (1 + 0.005 code) over the 16 codes | at most 0.05 | 0.012008 | % | typical | 0.012008 | 0.012008 | met on the schematic |
 | pole of the feedback node at the worst trim code | at least 50 | 199.78 | MHz | slow_cold | 199.78 | 241.43 | met on the schematic |
 
-The load step misses its row on the falling edge at every corner, and the attempts are recorded in `doc/load_step_attempts.rst`. The load step at typical is plotted in `doc/load_step.png`, drawn by `scripts/plot_load_step.tcl` from the load_step bench of the same run, on the schematic.
+The load step misses its row on the falling edge at every corner, and the attempts are recorded in `doc/load_step_attempts.rst`. The load step at typical is plotted in `doc/load_step.png`, drawn by `scripts/plot_load_step.tcl` from the load_step bench of the same run, with the error amplifier extracted.
 
 ![Load step at typical, schematic](doc/load_step.png)
+
+The drawn amplifier has its own configuration, `signoff/error_amp.toml`, whose run in the same `.ci/run` ended SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match with `circuit/error_amp.sp`, the extraction, the planted layout fault caught by LVS, and the row below on the extracted netlist (30 mismatch samples at the typical corner). `make amp_corners` runs that row at all three corners.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| share of the pair's current difference fed back into the tail, at full input imbalance, drawn and extracted | at most 0.9 | 0.85869 |  | typical sample 24 | 0.80907 | 0.85869 | met |
+
+![Error amplifier layout](doc/error_amp_layout.png)
 
 ## Using the project
 
 `make` runs the load step at the typical corner and writes `doc/load_step.png` with gnuplot, which `make test` does not need. `make test` is the test command. It runs the tests of the project's own measurement scripts and netlist generators, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings of the operating ranges that the locked corners leave out, outside CI, and rewrites `doc/crossings.rst`. `make netlists` rewrites the netlists that scripts type out (the divider's resistor string and the probed copy of the top level used by the stability bench).
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the SG13G2 kit under `$PDK_ROOT`. `signoff` simulates every bench at the corners locked in `signoff/bosun_rail.limits.toml` and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason, and it is not a sign-off.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`) and the SG13G2 kit under `$PDK_ROOT`. `signoff` simulates every bench at the corners locked in `signoff/bosun_rail.limits.toml` and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason, and it is not a sign-off.
 
 | Folder | Contents |
 |---|---|
@@ -88,4 +96,5 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | scripts | netlist generators and the plot script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the measurement scripts, trim helpers and generators, planted faults |
-| doc | architecture as built, design review, design notes, and the load-step and phase-margin attempts |
+| layout | the error amplifier's Magic script, its GDS fix-up, the finger merge of its extracted netlist and its picture |
+| doc | architecture as built, design review, design notes, layout and its notes, and the load-step and phase-margin attempts |
