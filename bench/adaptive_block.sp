@@ -42,18 +42,29 @@ option reltol=1e-4
 save v(xamp.tail) v(tail_sense) v(xamp_h.tail) v(tail_sense_h)
 dc vfb -0.4 0.4 0.4
 
-* B from each imbalance, tail = balanced / (1 - B)
-let tail_full = v(xamp.tail) - v(tail_sense)
-let tail_half = v(xamp_h.tail) - v(tail_sense_h)
-if (length(tail_full) = 3) & (vecmin(tail_full) > 0) & (vecmin(tail_half) > 0)
-  let b_full_bias = max(1 - tail_full[1]/tail_full[0], 1 - tail_full[1]/tail_full[2])
-  let b_half_bias = max(1 - tail_half[1]/tail_half[0], 1 - tail_half[1]/tail_half[2])
-  echo "b_full_bias = $&b_full_bias"
-  echo "b_half_bias = $&b_half_bias"
-  let b_factor = max(b_full_bias, b_half_bias)
+* B is the larger of the two readings
+* The sweep's points are fb below ref, balanced and fb above ref.
+let tail = v(xamp.tail) - v(tail_sense)
+let ad_low = tail[0]
+let ad_balanced = tail[1]
+let ad_high = tail[2]
+.include measure/adaptive_factor.ctl
+let b_full = ad_b
+if b_full > -1
+  echo "b_full_bias = $&b_full"
+end
+let tail = v(xamp_h.tail) - v(tail_sense_h)
+let ad_low = tail[0]
+let ad_balanced = tail[1]
+let ad_high = tail[2]
+.include measure/adaptive_factor.ctl
+let b_half = ad_b
+if b_half > -1
+  echo "b_half_bias = $&b_half"
+end
+if (b_full > -1) & (b_half > -1)
+  let b_factor = max(b_full, b_half)
   echo "b_factor = $&b_factor"
-else
-  echo "error: a tail drop could not be measured"
 end
 .endc
 .end

@@ -12,9 +12,5 @@ set st_settle = 50u
 set st_step = 100n
 .include measure/stability_op.ctl
 .include measure/stability_cuts.ctl
-
-* report vout at the operating point
-let vout_dc = op1.vout
-echo "vout_dc_v = $&vout_dc"
 .endc
 .end

@@ -67,10 +67,6 @@ set st_step = 50n
 .include measure/stability_op.ctl
 .include measure/stability_cuts.ctl
 
-* report vout at the operating point
-let vout_dc = op1.vout
-echo "vout_dc_v = $&vout_dc"
-
 * the damping shunts and the integrator must be off at every operating point
 foreach op_plot op1 op2 op3 op4
   setplot $op_plot

@@ -2,7 +2,6 @@
 * Reads the vector tail and leaves B, the larger of the two imbalances, in
 * ad_b, or -1 with an error line when a tail level is missing or not positive.
 
-let ad_b = -1
 let ad_balanced = -1
 let ad_high = -1
 let ad_low = -1
@@ -10,12 +9,4 @@ meas tran ad_balanced avg tail from=$ad_balanced_from to=$ad_balanced_to
 meas tran ad_high avg tail from=$ad_high_from to=$ad_high_to
 meas tran ad_low avg tail from=$ad_low_from to=$ad_low_to
 
-* B from the geometric series, tail = balanced / (1 - B)
-if (ad_balanced > 0) & (ad_high > 0) & (ad_low > 0)
-  let ad_b_high = 1 - ad_balanced/ad_high
-  let ad_b_low = 1 - ad_balanced/ad_low
-  echo "fb above ref: B = $&ad_b_high, fb below ref: B = $&ad_b_low"
-  let ad_b = max(ad_b_high, ad_b_low)
-else
-  echo "error: a tail current could not be measured"
-end
+.include adaptive_factor.ctl

@@ -3,6 +3,7 @@
 let mr_fb = $fb_margin
 let mr_gate = $gate_margin
 let mr_vout = $vout_dc
+echo "vout_dc_v = $&mr_vout"
 
 * print each cut that gave a margin
 if mr_fb > -1e8
