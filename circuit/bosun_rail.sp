@@ -2,7 +2,7 @@
 .subckt bosun_rail vin vout vss vref en trim0 trim1 trim2 trim3
 
 * control and bias
-xenable vin vss en vref ready ref_soft on_n run_n enable
+xenable vin vss en vref ready ref_soft on_n run_n arm enable
 xbias vin vss on_n pbias nbias ready bias
 
 * regulation loop

@@ -1,5 +1,5 @@
 * enable with soft start
-.subckt enable vin vss en vref ready ref_soft on_n run_n
+.subckt enable vin vss en vref ready ref_soft on_n run_n arm
 
 * level shifter for en
 xshift shift_n en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ pulls shift_n near vss against the pull-up at en 1.08 V, slow_cold
@@ -50,6 +50,24 @@ xsoft_r soft_mid ref_soft vss rhigh w=0.5u l=73u b=7 $ 1.9 MOhm, with the capaci
 xsoft_c ref_soft vss cap_cmim w=36.5u l=36.5u $ 2 pF, forty times the amplifier gate load
 xhold ref_soft run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ leaks more than the stacked switch, still tens of pA at 85 C
 
+* arm timer
+* Build the timer from the same rhigh and cap_cmim as the soft start, so
+* that it follows the soft start over the corners and trips near five of
+* its time constants, once ref_soft has come within about 1% of vref.
+xarm_r run arm_timer vss rhigh w=0.5u l=250u b=15 $ 13 MOhm, with the capacitor about 18 us to arm at typical
+xarm_c arm_timer vss cap_cmim w=36.5u l=36.5u $ 2 pF, the soft start's capacitor
+xarm_reset arm_timer run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ empties 2 pF within tens of ns once run_n rises
+
+* arm high once the timer trips, low while run_n is high
+* Keep the first inverter long, because its input passes the trip point
+* over several microseconds.
+xarm_ip arm_late arm_timer vin vin sg13_hv_pmos w=0.5u l=10u ng=1 $ long channel limits the crossing current
+xarm_in arm_late arm_timer vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ long channel limits the crossing current
+xarm_p1 arm_x arm_late vin vin sg13_hv_pmos w=2u l=0.45u ng=1 $ NOR pull-up, two in series
+xarm_p2 arm run_n arm_x vin sg13_hv_pmos w=2u l=0.45u ng=1 $ NOR pull-up, two in series
+xarm_n1 arm arm_late vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ NOR pull-down
+xarm_n2 arm run_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ NOR pull-down
+
 * wire loads
 xcw1 shift_n vss cparasitic c=3f $ short local net
 xcw2 en_hv vss cparasitic c=3f $ short local net, three gates
@@ -58,4 +76,6 @@ xcw4 ready_s vss cparasitic c=3f $ short local net, two gates
 xcw5 run vss cparasitic c=3f $ to the two switch gates
 xcw6 switch_x vss cparasitic c=1f $ between stacked switches
 xcw7 soft_mid vss cparasitic c=3f $ switch to the soft-start resistor
+xcw8 arm_late vss cparasitic c=2f $ short local net
+xcw9 arm vss cparasitic c=20f $ runs to slew_boost
 .ends enable
