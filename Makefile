@@ -5,15 +5,17 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STEP_RUN := build/signoff/bosun_rail.sim.load_step/spec/load_step/typical
+NO_LOAD_RUN := build/signoff/bosun_rail.sim.no_load_step/spec/no_load_step/typical
 
 .PHONY: all plot netlists unit gds layout rules amp_corners signoff test crossings clean
 
 all: plot
 
-# load step at typical and its plot
+# load steps at typical and their plot
 plot:
 	$(SIGNOFF) sim signoff/bosun_rail.toml load_step --corner typical || echo "a row missed, the plot is still drawn"
-	tclsh scripts/plot_load_step.tcl $(STEP_RUN)/load_step_wave.txt doc/load_step.png
+	$(SIGNOFF) sim signoff/bosun_rail.toml no_load_step --corner typical || echo "a row missed, the plot is still drawn"
+	tclsh scripts/plot_load_step.tcl doc/load_step.png $(STEP_RUN)/load_step_wave.txt $(NO_LOAD_RUN)/no_load_step_wave.txt
 
 # netlists typed out by scripts
 netlists:

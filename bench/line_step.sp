@@ -15,7 +15,7 @@ iload vout 0 pwl(0 0 20u 0 21u {iload})
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vout) v(vin_line) @n.xdut.xslew.xpulldown.nsg13_hv_nmos[ids] @n.xdut.xslew.xpullup.nsg13_hv_pmos[ids]
+save v(vout) v(vin_line) v(xdut.arm) @n.xdut.xslew.xpulldown.nsg13_hv_nmos[ids] @n.xdut.xslew.xpullup.nsg13_hv_pmos[ids]
 
 * run with steps of at most 5 ns
 * Steps held at 1 ns took 70,000 points, most of them in the start-up. At
@@ -23,17 +23,28 @@ save v(vout) v(vin_line) @n.xdut.xslew.xpulldown.nsg13_hv_nmos[ids] @n.xdut.xsle
 * most, at each corner and load.
 tran 1n 70u 0 5n
 
-* edges at 50 and 60 us, each held 10 us
-set ls_edges = ( 50u 60u )
-set ls_hold = 10u
-.include measure/load_step.ctl
+* check arm from 2 us before the first edge to the end
+let arm_signal = v(xdut.arm)
+let arm_supply = v(vin_line)
+set arm_from = 48u
+set arm_to = 70u
+.include measure/arm.ctl
 
-* slew_boost output currents, each in its conducting direction
-let boost_down = @n.xdut.xslew.xpulldown.nsg13_hv_nmos[ids]
-let boost_up = @n.xdut.xslew.xpullup.nsg13_hv_pmos[ids]
-set bc_edges = ( 50u 60u )
-set bc_span = 2u
-set bc_idle = 1u
-.include measure/boost_charge.ctl
+* give figures only while armed
+if arm_ok = 1
+
+  * edges at 50 and 60 us, each held 10 us
+  set ls_edges = ( 50u 60u )
+  set ls_hold = 10u
+  .include measure/load_step.ctl
+
+  * slew_boost output currents, each in its conducting direction
+  let boost_down = @n.xdut.xslew.xpulldown.nsg13_hv_nmos[ids]
+  let boost_up = @n.xdut.xslew.xpullup.nsg13_hv_pmos[ids]
+  set bc_edges = ( 50u 60u )
+  set bc_span = 2u
+  set bc_idle = 1u
+  .include measure/boost_charge.ctl
+end
 .endc
 .end

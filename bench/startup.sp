@@ -8,12 +8,17 @@ rload vout 0 120
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vout) v(en) v(xdut.xamp.tail) v(xdut.tail_sense)
+save v(vout) v(en) v(vin) v(xdut.arm) v(xdut.xamp.tail) v(xdut.tail_sense)
 tran 2n 40u
 let tail = v(xdut.xamp.tail) - v(xdut.tail_sense)
 set st_from = 0
 set st_peak_from = 0
 set st_to = 40u
 .include measure/startup.ctl
+
+* time en to arm
+let arm_signal = v(xdut.arm)
+let arm_supply = v(vin)
+.include measure/arm_delay.ctl
 .endc
 .end

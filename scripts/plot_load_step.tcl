@@ -1,23 +1,28 @@
 #!/usr/bin/env tclsh
 # Load-step plot
 
-lassign $argv data output
-if {![file exists $data]} {
-    puts stderr "error: no waveform at $data, run the load_step bench first"
-    exit 1
+lassign $argv output step_data no_load_data
+foreach data [list $step_data $no_load_data] {
+    if {$data eq "" || ![file exists $data]} {
+        puts stderr "error: no waveform at '$data', run the load_step and no_load_step benches first"
+        exit 1
+    }
 }
 
-# plot the output around both edges with gnuplot
-set script [file join [file dirname $data] load_step.gp]
+# plot both steps around their edges with gnuplot
+set script [file join [file dirname $step_data] load_step.gp]
 set handle [open $script w]
-puts $handle "set terminal png size 720,360 font ',10'"
+puts $handle "set terminal png size 720,400 font ',10'"
 puts $handle "set output '$output'"
 puts $handle "set xlabel 'time (us)'"
 puts $handle "set ylabel 'vout (V)'"
-puts $handle "set title 'Load step 0.1 to 10 mA and back, 100 ns edges, typical corner, schematic'"
+puts $handle "set title 'Load step to 10 mA and back, 100 ns edges, typical corner, amplifier extracted'"
 puts $handle "set grid"
+puts $handle "set key bottom right"
 puts $handle "set xrange \[48:70\]"
-puts $handle "plot '$data' using (\$1*1e6):2 with lines linewidth 2 title 'vout'"
+puts $handle "plot '$step_data' using (\$1*1e6):2 with lines linewidth 2 title 'from 0.1 mA', \\"
+puts $handle "     '$no_load_data' using (\$1*1e6):2 with lines linewidth 2 dashtype 2 title 'from no load'"
 close $handle
+puts "plotting $step_data and $no_load_data"
 exec gnuplot $script
 puts "wrote $output"

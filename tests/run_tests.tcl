@@ -137,11 +137,15 @@ proc expect {name wanted} {
     report $name $ok [string trim $detail]
 }
 
-# a case that must print an error and not the figure
-proc expect_failure {name key} {
+# a case that must print an error and none of the figures
+proc expect_failure {name keys} {
     lassign [run_case $name] figures errors
-    set ok [expr {![dict exists $figures $key] && [llength $errors] > 0}]
-    report $name $ok "figure $key printed or no error"
+    set printed {}
+    foreach key $keys {
+        if {[dict exists $figures $key]} { lappend printed $key }
+    }
+    set ok [expr {[llength $printed] == 0 && [llength $errors] > 0}]
+    report $name $ok "printed: [expr {[llength $printed] ? $printed : {none}}], errors: [llength $errors]"
 }
 
 puts "measurement tests in $cases"
@@ -201,6 +205,28 @@ expect boost_first_worst {boost_charge_pc 0.8 0.005 boost_up_pc 0.3 0.005 boost_
 expect boost_last_worst {boost_charge_pc 0.8 0.005 boost_up_pc 0.3 0.005 boost_down_pc 0.5 0.005}
 expect_failure boost_short boost_charge_pc
 expect_failure boost_missing boost_charge_pc
+expect_failure boost_no_run {boost_charge_pc boost_up_pc boost_down_pc}
+
+# slew_boost armed over the judged window
+expect arm_known {arm_low_v 2.2 0.01 armed_figure 1 0}
+expect arm_deeper_first {arm_low_v 2.2 0.01}
+expect arm_deeper_last {arm_low_v 2.2 0.01}
+expect arm_follows_vin {arm_low_v 2.7 0.01}
+expect_failure arm_low {arm_low_v armed_figure}
+expect_failure arm_low_against_vin {arm_low_v armed_figure}
+expect_failure arm_late {arm_low_v armed_figure}
+expect_failure arm_short {arm_low_v armed_figure}
+expect_failure arm_missing {arm_low_v armed_figure}
+expect_failure arm_no_run {arm_low_v armed_figure}
+
+# time from en to arm
+expect arm_delay_known {arm_us 17.9008 0.005}
+expect arm_delay_falling_first {arm_us 17.9008 0.005}
+expect_failure arm_delay_falls arm_us
+expect_failure arm_delay_half_vin arm_us
+expect_failure arm_delay_no_en arm_us
+expect_failure arm_delay_missing arm_us
+expect_failure arm_delay_no_run arm_us
 
 puts "listed misses: [expr {[llength $missed] ? $missed : {none}}]"
 puts "$passed passed, $failed failed"

@@ -5,6 +5,7 @@ let bc_count = 0
 let bc_worst = -1e30
 let bc_worst_up = -1e30
 let bc_worst_down = -1e30
+let bc_end = 0
 let bc_end = time[length(time) - 1]
 foreach bc_edge $bc_edges
   let bc_idle_from = $bc_edge - $bc_idle
@@ -22,10 +23,10 @@ foreach bc_edge $bc_edges
   let bc_down = -1e30
   meas tran bc_up integ boost_up from=$&bc_from to=$&bc_to
   meas tran bc_down integ boost_down from=$&bc_from to=$&bc_to
-  * A window past the end of the run is refused, because meas would cut it short silently.
-  if (bc_up_idle < -1e29) | (bc_down_idle < -1e29) | (bc_up < -1e29) | (bc_down < -1e29) | (bc_to > bc_end + 1p)
-    let bc_ok = 0
-  else
+  * Test for success, since ngspice takes a condition that it cannot
+  * evaluate as false. A window past the end of the run is refused, because
+  * meas would cut it short silently.
+  if (bc_up_idle > -1e29) & (bc_down_idle > -1e29) & (bc_up > -1e29) & (bc_down > -1e29) & (bc_to <= bc_end + 1p)
     let bc_up_pc = 1e12*(bc_up - bc_up_idle*$bc_span)
     let bc_down_pc = 1e12*(bc_down - bc_down_idle*$bc_span)
     let bc_total_pc = bc_up_pc + bc_down_pc
@@ -34,6 +35,8 @@ foreach bc_edge $bc_edges
     let bc_worst_up = max(bc_worst_up, bc_up_pc)
     let bc_worst_down = max(bc_worst_down, bc_down_pc)
     let bc_count = bc_count + 1
+  else
+    let bc_ok = 0
   end
 end
 

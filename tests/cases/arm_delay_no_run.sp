@@ -1,0 +1,14 @@
+time to arm after a transient that did not run
+* the analysis is missing, so there is no time vector
+vvin vin 0 3
+ven en 0 pwl(0 0 1u 0 1.01u 1.2 40u 1.2)
+varm arm 0 pwl(0 0 18.9u 0 18.91u 3 40u 3)
+rvin vin 0 1k
+ren en 0 1k
+rarm arm 0 1k
+.control
+let arm_signal = v(arm)
+let arm_supply = v(vin)
+.include ../../bench/measure/arm_delay.ctl
+.endc
+.end
