@@ -15,7 +15,7 @@ all: plot
 plot:
 	$(SIGNOFF) sim signoff/bosun_rail.toml load_step --corner typical || echo "a row missed, the plot is still drawn"
 	$(SIGNOFF) sim signoff/bosun_rail.toml no_load_step --corner typical || echo "a row missed, the plot is still drawn"
-	tclsh scripts/plot_load_step.tcl doc/load_step.png $(STEP_RUN)/load_step_wave.txt $(NO_LOAD_RUN)/no_load_step_wave.txt
+	tclsh scripts/plot_load_step.tcl doc/load_step.png $(STEP_RUN)/load_step_wave.txt $(wildcard $(NO_LOAD_RUN)/no_load_step_wave.txt)
 
 # netlists typed out by scripts
 netlists:
