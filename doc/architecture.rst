@@ -24,13 +24,16 @@ Blocks
      - Wires the blocks. Cc 1.8 pF from vout to cc, Cff 1.75 pF from vin to
        out, estimated wire loads.
    * - enable
-     - vin vss en vref ready ref_soft on_n run_n
+     - vin vss en vref ready ref_soft on_n run_n arm
      - hv NMOS level shifter on en with a 3.3 MOhm rhigh pull-up (under 2 uA
        while en is high). on_n powers the bias down. run_n = NOT(en AND ready),
        with a Schmitt trigger on ready. While run_n is high ref_soft is held at
        0 V. Afterwards vref reaches ref_soft through two series hv NMOS
        switches and 1.9 MOhm onto 2 pF (4 us at typical). The switch driver
-       is supplied from ready.
+       is supplied from ready. arm comes from a timer of the same rhigh and
+       cap_cmim (13 MOhm onto 2 pF) and a NOR with run_n. It rises 17.9 us
+       after en at typical, 28.0 us at slow_cold and 10.9 us at fast_hot,
+       with ref_soft then within 1.4 to 2.4% of vref, and falls with run_n.
    * - bias
      - vin vss on_n pbias nbias ready
      - Beta multiplier (K = 4, about 100 kOhm rppd), a start-up injector that

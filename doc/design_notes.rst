@@ -408,3 +408,31 @@ before moved by less than 1 degree, and the row stays open. The bench's
 share of core time grew from about 35 core-minutes with 100 ns steps to 58
 with 20 ns steps (user time of ``signoff sim`` of the bench at the three
 corners).
+
+Revision 3's sink half latched the release
+------------------------------------------
+
+In a scratch copy with the kick half still ideal, the first transistor sink
+half held vout near 2.7 V after the release at typical and 3.3 V at
+fast_hot. It has an NMOS sensor whose gate is coupled to vout and biased from
+a replica through rhigh, a cascode from vout on the sensor, a PMOS threshold,
+a lead network on the sensor gate, and the excess mirrored into the
+handover (ten times) and through an NMOS mirror with a fixed pull-down into
+the sink (500 times). Lowering the handover to five times and the sink to
+125 times the excess, with the coupling capacitor at 2 pF instead of 4 pF, a
+2 pF lead capacitor and half the bias offset, removed the latch. The release
+then deviates 84 mV and settles in 0.35 us at typical, close to the bound's
+58 mV. The cuts between the two were not recorded one by one, and the later
+one has not been run at the other corners or beside a transistor kick half.
+
+Revision 3's kick half lost the output
+--------------------------------------
+
+Fifteen transistor cuts of the kick half were run in a scratch copy with the
+sink half ideal. In every one of them the output was lost after the first
+kick (507 to 2119 mV on the falling edge at typical) and had not come back by
+the end of the run. The cause was not isolated in those runs. The design
+review's R20 describes the mechanism that fits: once the kick overrides the
+follower, the pass gate integrates the kick, and a kick that runs on after
+vout turns back drives the pass device far past the load. The kick half is
+therefore still open, and the design keeps revision 2's slew_boost.

@@ -7,7 +7,12 @@ After the first netlist changed the plan, the architecture as built
 (``doc/architecture.rst``) was reviewed again the same way, which gave R9 to
 R14. The first measured load step changed the architecture once more (the
 slew_boost block and a tail with no load share), and that revision was
-reviewed by reading and hand calculation, which gave R15 to R19.
+reviewed by reading and hand calculation, which gave R15 to R19. The second
+measured load step replaced slew_boost with the voltage-mode detectors of
+revision 3 (a kick on the pass gate, handovers into out and a sink on vout).
+That change was first bounded with ideal sources on the landed loop, and the
+revised plan was then read by one reviewer who had only the specification and
+the plan, which gave R20 to R23.
 Each finding below gives the case that fails, how serious it is, what the
 design does about it, and the bench or row that shows it. The figures come
 from the schematic runs named in the README.
@@ -210,3 +215,56 @@ from the schematic runs named in the README.
        its time, or started the R15 limit cycle (design notes).
      - Project row ``slew_boost_idle`` at every corner with 30 mismatch
        samples, row ``trimmed_accuracy``
+   * - R20
+     - Once the kick overrides the follower, the pass gate is a bare
+       integrator of 5 to 8 pF inside the output's own integrator. A kick
+       that runs on for 2 ns after vout turns puts 0.28 V more on the gate,
+       vout overshoots into the sink's range, and the halves answer each
+       other. In the ideal bound a 3 ns lag on every output latched vout
+       near 2.9 V.
+     - Blocks load-step deviation and the step from no load
+     - Phase lead in each detector (a series resistor and capacitor in the
+       sensor's coupling adds about 12 ns of vout's slope), a kick that is
+       cut while the gate already falls fast, and a chain from the dead zone
+       to 1 mA of at most 10 ns. Open: the transistor sink half held the
+       release to 84 mV at typical beside an ideal kick, but every
+       transistor kick half tried so far lost the output after its first
+       kick (load-step attempts 16 to 19).
+     - Project rows ``no_load_step_deviation`` and ``no_load_step_settling``,
+       rows ``load_step_deviation``, ``load_step_settling`` and ``ringing``
+       at every corner. The block bench's delay rows come with the block.
+   * - R21
+     - A 0.3 V input step in 100 ns at 10 mA moves vout by 20 to 25 mV
+       within the edge while the detectors' 0.5 us average moves 2 mV, most
+       of a dead zone, so the sink fires on the rising step and the kick on
+       the falling one.
+     - Risks line-step deviation and settling
+     - Firing on a real vout excursion is allowed, ringing after it is not.
+       The detectors are to be referred to vss, so that vin itself does not
+       reach them.
+     - Project rows ``line_step_deviation`` and ``line_step_settling`` at 0.1
+       and 10 mA, every corner
+   * - R22
+     - At slow_cold the soft start is within 3% of vref only 21 to 24 us
+       after en, so a bench that opens its window before slew_boost is armed
+       measures a disarmed block and passes by construction.
+     - Weakens the verification
+     - enable's arm rises from an RC timer of the soft start's own rhigh and
+       cap_cmim, about 4.5 soft-start time constants after run_n falls.
+       Every bench that judges slew_boost opens its window after arm, prints
+       arm's lowest level in the window and withholds its figures where arm
+       is low. The startup bench prints the time from en to arm.
+     - ``arm_us`` of the startup bench at every corner, the arm check of the
+       load_step, no_load_step, ringing and line_step benches
+   * - R23
+     - A dead zone set by a current ratio follows kT/q (15 mV of vout at
+       -20 C, 22 mV at 85 C), and with 3 mV of sensor mismatch it spreads
+       over 36 to 52 mV.
+     - Weakens the verification, risks the first output at slow_cold
+     - The dead zone is defined once, as the vout dip or rise at which a
+       half's output reaches 1 uA, set by a voltage offset in the sensor's
+       bias, with each output at most 20 nA at rest. Open until revision 3's
+       block is built.
+     - The block bench's dead-zone rows (20 to 45 mV) and the static
+       currents into gate, out and vout, each with 30 mismatch samples at
+       every corner, come with the block

@@ -142,3 +142,51 @@ at typical (301 / 293 mV, settling 2.00 us). Which of those changes removed
 the undershoot was not run apart. The
 remaining levers are the follower's source-gate swing, which every attempt so
 far paid for in margin, and an input faster than the 5 uA idle budget allows.
+
+Revision 3 in transistors
+-------------------------
+
+Revision 3 replaces the derivative kick with two voltage-mode detectors, a
+kick on the pass gate with a handover into out, and a sink on vout with its
+own handover. Its ideal bound, placed in a scratch copy of the design in
+place of slew_boost (signoff sim, load_step bench, error amplifier extracted),
+gives 61.0 / 58.3 mV at typical, 53.7 / 52.6 mV at slow_cold and
+70.1 / 65.3 mV at fast_hot, settling within 0.39 to 0.44 us. Each half was
+then built in transistors in its own scratch copy, with the other half still
+ideal, and run on the same bench at typical. None of these blocks is in the
+design yet, so the rows above still describe revision 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Step (mV)
+   * - 16
+     - Sink half in transistors, first cut: an NMOS sensor with its gate
+       coupled to vout by 4 pF and biased from a replica through rhigh, a
+       cascode from vout, a lead network on the sensor gate, a PMOS
+       threshold, the excess mirrored ten times into the handover and
+       500 times into the sink. Kick half ideal.
+     - 61 / 1757 at typical, 70 / 2383 at fast_hot. The release latched with
+       vout near 2.7 to 3.3 V.
+   * - 17
+     - Further cuts of the sink half with lower output gains
+     - 61 / 571 to 604, settling 1.02 to 1.03 us at typical. No latch, but
+       the release was held far above the bound.
+   * - 18
+     - Handover five times and sink 125 times the excess, 2 pF coupling,
+       2 pF lead capacitor, half the bias offset
+     - 61 / 84, settling 0.35 us at typical, near the bound's 58 mV
+   * - 19
+     - Kick half in transistors (a PMOS follower on the sensor gate, a
+       threshold mirror with a gate-slew cut, an output mirror held near
+       conduction), sink half ideal. Fifteen cuts were run.
+     - 507 to 2119 mV on the falling edge at typical. In every cut the
+       output was lost after the first kick and had not recovered by the end
+       of the run.
+
+The kick half is the open part. Once it overrides the follower, the pass gate
+is a bare integrator inside the output's own integrator (design review, R20),
+and every transistor cut so far ran on after vout turned back. The row stays
+open with revision 2's figures.

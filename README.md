@@ -15,7 +15,7 @@ bosun-rail is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, deliv
 
 ## Operation
 
-With en low the bias is off, and run_n holds the amplifier output and the pass gate at vin, so the input draws only leakage. When en rises the bias starts, ready rises, and only then does run_n fall. The reference then reaches the amplifier through the soft-start resistor and capacitor (4 us at typical), and the output follows it without overshoot.
+With en low the bias is off, and run_n holds the amplifier output and the pass gate at vin, so the input draws only leakage. When en rises the bias starts, ready rises, and only then does run_n fall. The reference then reaches the amplifier through the soft-start resistor and capacitor (4 us at typical), and the output follows it without overshoot. enable also drives arm, which rises from a timer of the soft start's own resistor and capacitor about 4.5 of its time constants after run_n falls and falls with run_n (enable_sequence bench on the schematic: 17.9 us after en at typical, 28.0 us at slow_cold, 10.9 us at fast_hot). arm is wired at the top level for the next revision of slew_boost, which must not act on the soft start, and has no load yet.
 
 The loop is compensated by a current buffer. Cc (1.8 pF) runs from vout into the source of the amplifier's output NMOS cascode, so a step at the output moves the amplifier output at once, by Cc over the capacitance of that node, while the integral path through the pair removes the error. Cff (1.75 pF) from vin to the amplifier output makes the gate follow input ripple. The follower's pull-up carries a fixed 24 uA plus eight times the sense current of the pass device (1/200 of the load), which keeps the gate pole ahead of the loop as the load grows. The amplifier's tail takes no share of the load.
 
@@ -69,6 +69,8 @@ The table below is `spec/table.md` of the full run `signoff run signoff/bosun_ra
 | highest ref_soft while run_n still holds the amplifier off | at most 10 | 0.018654 | mV | fast_hot | 0.013906 | 0.018654 | met on the schematic |
 | worst tap ratio against 0.5 / (1 + 0.005 code) over the 16 codes | at most 0.05 | 0.012008 | % | typical | 0.012008 | 0.012008 | met on the schematic |
 | pole of the feedback node at the worst trim code | at least 50 | 199.78 | MHz | slow_cold | 199.78 | 241.43 | met on the schematic |
+
+This change adds three rows that the table above does not hold yet, because the clean-clone run of this change had not finished when the change was committed. line_step_settling (at most 2 us after each input edge, 0.1 and 10 mA) gave 0.249 us at fast_hot and 10 mA in a `signoff sim` run of the line_step bench. no_load_step_deviation and no_load_step_settling (the same step from no load at all) give no figure: at typical the run stops with timestep too small 30 ns into the rising load edge, because revision 2's halves answer each other's charge and the output is lost. Both stand in `signoff/pending` with revision 3 of slew_boost, which is not built in transistors yet (`doc/load_step_attempts.rst`, attempts 16 to 19).
 
 The load step misses its row on the falling edge at every corner, and the attempts are recorded in `doc/load_step_attempts.rst`. The load step at typical is plotted in `doc/load_step.png`, drawn by `scripts/plot_load_step.tcl` from the load_step bench of the same run, with the error amplifier extracted.
 
