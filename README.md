@@ -70,7 +70,7 @@ The table below is `spec/table.md` of the full run `signoff run signoff/bosun_ra
 | worst tap ratio against 0.5 / (1 + 0.005 code) over the 16 codes | at most 0.05 | 0.012008 | % | typical | 0.012008 | 0.012008 | met on the schematic |
 | pole of the feedback node at the worst trim code | at least 50 | 199.78 | MHz | slow_cold | 199.78 | 241.43 | met on the schematic |
 
-This change adds three rows that the table above does not hold yet, because the clean-clone run of this change had not finished when the change was committed. line_step_settling (at most 2 us after each input edge, 0.1 and 10 mA) gave 0.249 us at fast_hot and 10 mA in a `signoff sim` run of the line_step bench. no_load_step_deviation and no_load_step_settling (the same step from no load at all) give no figure: at typical the run stops with timestep too small 30 ns into the rising load edge, because revision 2's halves answer each other's charge and the output is lost. Both stand in `signoff/pending` with revision 3 of slew_boost, which is not built in transistors yet (`doc/load_step_attempts.rst`, attempts 16 to 19).
+This change adds three rows that the table above does not hold yet, because the clean-clone run of this change had not finished when the change was committed. line_step_settling (at most 2 us after each input edge, 0.1 and 10 mA) gave 0.249 to 0.381 us over its six points, worst at slow_cold and 0.1 mA, in a `signoff sim` run of the line_step bench at the three corners (error amplifier extracted, other blocks schematic). no_load_step_deviation and no_load_step_settling (the same step from no load at all) give no figure: at typical the run stops with timestep too small 30 ns into the rising load edge, because revision 2's halves answer each other's charge and the output is lost. Both stand in `signoff/pending` with revision 3 of slew_boost, which is not built in transistors yet (`doc/load_step_attempts.rst`, attempts 16 to 19).
 
 The load step misses its row on the falling edge at every corner, and the attempts are recorded in `doc/load_step_attempts.rst`. The load step at typical is plotted in `doc/load_step.png`, drawn by `scripts/plot_load_step.tcl` from the load_step bench of the same run, with the error amplifier extracted.
 
