@@ -108,7 +108,11 @@ corner is given. The figures below come from the benches of that run.
 
 At no load and typical the regulator draws 76.2 uA (limit 100), of which
 slew_boost takes about 4.6 uA. The phase margin is at least 48.86 degrees from
-no load to 10 mA at the three corners, and supply rejection at 100 kHz and
-10 mA is at least 35.4 dB. Start-up to 90% takes at most 15.6 us, at
-slow_cold. The load step deviates by 246 to 277 mV against a 150 mV limit and
-settles within 1.21 us.
+no load to 10 mA at the three corners. It is taken with the loop broken at fb
+and at the pass-device gate, which opens the follower's sense loop too, and
+the smaller is given. Supply rejection at 100 kHz and 10 mA is at least
+35.4 dB. Start-up to 90% takes at most 15.6 us, at slow_cold. The load step
+deviates by 246 to 277 mV against a 150 mV limit and settles within 1.21 us at
+the three locked corners. At 3.6 V and -20 C the
+rising edge of the same step loses the output, as the step from no load does,
+and the release dips by far more than 150 mV.

@@ -36,7 +36,7 @@ The trim code is two's complement on trim3..trim0. Code 0000 is the nominal tap,
 
 ## Results
 
-The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) that `.ci/run` made on a clean clone on 2026-12-25. In that run the error amplifier is its extracted layout (capacitance only, fingers merged as `doc/layout.rst` describes) and every other block is its schematic with estimated wire loads. signoff marks a row "on the schematic" whenever any block of its testbench is still a schematic, so every row below reads so, although each testbench that contains the amplifier (all but bias_start, divider_taps, divider_pole, enable_sequence and slew_boost) simulates it extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons. The trimmed_accuracy and adaptive_factor rows run their 30 mismatch samples at the typical corner, and slew_boost_idle runs 30 samples at every corner. The whole `.ci/run` took 17 min 03 s on 8 cores.
+The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) that `.ci/run` made on a clean clone on 2026-12-25. In that run the error amplifier is its extracted layout (capacitance only, fingers merged as `doc/layout.rst` describes) and every other block is its schematic with estimated wire loads. signoff marks a row "on the schematic" whenever any block of its testbench is still a schematic, so every row below reads so, although each testbench that contains the amplifier (all but bias_start, divider_taps, divider_pole, enable_sequence and slew_boost) simulates it extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons. The trimmed_accuracy and adaptive_factor rows run their 30 mismatch samples at the typical corner, and slew_boost_idle runs 30 samples at every corner. The whole `.ci/run` took 17 min 03 s on 8 cores. The phase margin is taken with the loop broken at fb and at the pass-device gate, which opens the follower's sense loop too, and the smaller is given.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The table below is `spec/table.md` of the full run `signoff run signoff/bosun_ra
 
 This change adds three rows that the table above does not hold yet, because the clean-clone run of this change had not finished when the change was committed. line_step_settling (at most 2 us after each input edge, 0.1 and 10 mA) gave 0.249 to 0.381 us over its six points, worst at slow_cold and 0.1 mA, in a `signoff sim` run of the line_step bench at the three corners (error amplifier extracted, other blocks schematic). no_load_step_deviation and no_load_step_settling (the same step from no load at all) give no figure: at typical the run stops with timestep too small 30 ns into the rising load edge, because revision 2's halves answer each other's charge and the output is lost. Both stand in `signoff/pending` with revision 3 of slew_boost, which is not built in transistors yet (`doc/load_step_attempts.rst`, attempts 16 to 19).
 
-The load step misses its row on the falling edge at every corner, and the attempts are recorded in `doc/load_step_attempts.rst`. The load step at typical is plotted in `doc/load_step.png`, drawn by `scripts/plot_load_step.tcl` from the load_step bench of the same run, with the error amplifier extracted.
+The load step misses its row on the falling edge at every locked corner. At 3.6 V and -20 C the rising edge of the same step loses the output, as the step from no load does, and the release dips by far more than 150 mV. No bench of the project holds that crossing yet. The attempts are recorded in `doc/load_step_attempts.rst`. The load step at typical is plotted in `doc/load_step.png`, drawn by `scripts/plot_load_step.tcl` from the load_step bench of the same run, with the error amplifier extracted.
 
 ![Load step at typical, schematic](doc/load_step.png)
 
