@@ -45,15 +45,19 @@ Blocks
      - vin vss ref fb out cc pbias nbias boost tail_sense run_n
      - PMOS pair (8u/2u, two fingers, own well) with NMOS diode loads. Tail is
        2 uA fixed plus 0.8 times the difference of the pair's currents from
-       two current-subtraction mirrors, and nothing else. A 2 kOhm rppd from
-       the tail node to tail_sense (the pair's common source) carries the
-       whole tail. boost is the gate of the subtraction diode that conducts
-       when fb is above ref. Output stage: the current into out is I1 - I2,
-       but cross-coupled copies add 2 (I1 + I2) to both branches, so each
-       cascode carries 5 I. The NMOS cascode's source is cc, where Cc lands.
-       NMOS copies are cascoded at the same current density to match drain
-       voltages. A PMOS ties out to vin while run_n is high, and minimum
-       NMOS shunts hold the inner nodes at vss.
+       two current-subtraction mirrors, and nothing else. Each subtraction
+       diode idles at about 0.2 uA from a small nbias sink, so the adaptive
+       tail answers within a load edge. A 2 kOhm rppd from the tail node to
+       tail_sense (the pair's common source) carries the whole tail. boost is
+       the gate of the subtraction diode that conducts when fb is above ref.
+       Output stage: the current into out is I1 - I2, but cross-coupled
+       copies add 2 (I1 + I2) to both branches, so each cascode carries 5 I.
+       The copies are long (NMOS units 16u/4u, PMOS units 8u/8u) to hold the
+       error before trim, and the NMOS copies carry 3 I1 and 2 I2, so the
+       PMOS mirrors are 1 to 1. The NMOS cascode's source is cc, where Cc
+       lands. NMOS copies are cascoded at the same current density to match
+       drain voltages. A PMOS ties out to vin while run_n is high, and
+       minimum NMOS shunts hold the inner nodes at vss.
    * - gate_buffer
      - vin vss in gate pbias boost sense run_n
      - PMOS source follower (160u/0.45u, own well) from in to gate, whose

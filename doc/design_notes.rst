@@ -436,3 +436,36 @@ review's R20 describes the mechanism that fits: once the kick overrides the
 follower, the pass gate integrates the kick, and a kick that runs on after
 vout turns back drives the pass device far past the load. The kick half is
 therefore still open, and the design keeps revision 2's slew_boost.
+
+Untrimmed spread from the output-stage copies
+---------------------------------------------
+
+Over the 30 mismatch samples of the trim testbench the error before trim
+spread to 5.30% at three sigma (signoff sim of the trim testbench at typical,
+error amplifier extracted), where the specification expects about 2% and the
+trim range corrects 3.5% on its narrower side. Each branch into out carries
+5 I of copied current against the signal I1 - I2, and the copies were in weak
+inversion (NMOS units 16u/2u, about 2.6% current match a unit), so each copy's
+error reached fb at up to five times its weight. The NMOS copies of I1 and I2
+were single units that the PMOS mirrors then multiplied by three and two. In a
+40-sample run of the whole regulator on the schematic at 27 C, 3.0 V and 1 mA
+(a deck outside the project), ideal NMOS copies cut the three-sigma error from
+5.3% to 2.4%, ideal PMOS copies to 4.9%, an ideal pair with its loads to 4.8%,
+and an ideal amplifier to 0.9%.
+
+The copies are now long, NMOS units of 16u/4u (W/L 4, about 1.5%) and PMOS
+units of 8u/8u (W/L 1, about 0.4%), and the NMOS copies carry 3 I1 and 2 I2,
+so the PMOS mirrors are 1 to 1. The same 40-sample run gives 2.75%.
+
+Three cuts on the way lost the output in the load step and were dropped. NMOS
+units of 4u/8u (W/L 0.5) gave 1.56% in that run, but xoutn left saturation
+with cc near 0.2 V during the falling edge, so the amplifier pushed out upward
+and slew_boost's pull-up half then lifted the gate to vin. Units of 16u/8u
+(W/L 2) lost the output too. The long NMOS sinks also removed an idle that
+the short sinks' output conductance had given both subtraction diodes (about
+0.17 uA each), so boost and low sat far from conduction and the adaptive tail
+and the gate boost answered too late. xidle1 and xidle2 now set that idle
+(0.19 uA at typical), and without them the 16u/4u units lost the output at
+typical and slow_cold. The idle raises the no-load current by about 1 uA and
+the tail by about 0.3 uA. The slower d1 and d2 nodes lowered the no-load
+margin from 56 to about 50 degrees.

@@ -12,7 +12,8 @@ measured load step replaced slew_boost with the voltage-mode detectors of
 revision 3 (a kick on the pass gate, handovers into out and a sink on vout).
 That change was first bounded with ideal sources on the landed loop, and the
 revised plan was then read by one reviewer who had only the specification and
-the plan, which gave R20 to R23.
+the plan, which gave R20 to R23. R24 came later from a mismatch run of the
+built regulator.
 Each finding below gives the case that fails, how serious it is, what the
 design does about it, and the bench or row that shows it. The figures come
 from the schematic runs named in the README.
@@ -268,3 +269,9 @@ from the schematic runs named in the README.
      - The block bench's dead-zone rows (20 to 45 mV) and the static
        currents into gate, out and vout, each with 30 mismatch samples at
        every corner, come with the block
+   * - R24
+     - Output-stage copies in weak inversion spread the untrimmed error to
+       5.3% at three sigma, beyond the trim range.
+     - Blocks trimmed accuracy
+     - Long copies, 1-to-1 PMOS mirrors.
+     - Project row ``untrimmed_spread``

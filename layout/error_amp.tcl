@@ -99,13 +99,44 @@ proc track {name net dy {xs {}}} {
     return $y
 }
 
-# Strap the gate contacts of fingers k0 to k1 in metal1.
-proc gates {name k0 k1 side} {
+# Strap the gate contacts of fingers k0 to k1 in metal1, k1 in row last if given.
+proc gates {name k0 k1 side {last {}}} {
+    if {$last eq {}} {set last $name}
     set half_length [expr {[row_get $name l] / 2.0 - 0.02}]
     set y [strap_y $name $side]
     rect m1 [expr {[gate_x $name $k0] - $half_length}] [expr {$y - 0.15}] \
-        [expr {[gate_x $name $k1] + $half_length}] [expr {$y + 0.15}]
+        [expr {[gate_x $last $k1] + $half_length}] [expr {$y + 0.15}]
     return $y
+}
+
+# Carry a gate strap to the spine at x on a metal2 track, with a via at each x after it.
+# Level 0 lies on the strap. Level 1 lies 0.7 um beyond it and is reached by
+# metal1 stubs, so two gate nets can cross over each other's straps in one row.
+proc gate_track {name side level x args} {
+    set y0 [strap_y $name $side]
+    set offset [expr {0.7 * $level}]
+    set y [expr {$side eq "top" ? $y0 + $offset : $y0 - $offset}]
+    foreach xv $args {
+        if {$level > 0} {
+            rect m1 [expr {$xv - 0.15}] [expr {min($y0, $y) - 0.15}] [expr {$xv + 0.15}] [expr {max($y0, $y) + 0.15}]
+        }
+        via1 $xv $y
+    }
+    metal2_run [tcl::mathfunc::min $x {*}$args] [tcl::mathfunc::max $x {*}$args] $y
+    return $y
+}
+
+# Run every stripe of a rail net in metal1 to the tie strip at y.
+proc rail {name net y} {
+    set j 0
+    foreach stripe [row_get $name stripes] {
+        if {$stripe eq $net} {
+            set x [stripe_x $name $j]
+            rect m1 [expr {$x - 0.13}] [expr {min($y, [row_get $name y])}] \
+                [expr {$x + 0.13}] [expr {max($y, [row_get $name y])}]
+        }
+        incr j
+    }
 }
 
 # Tie the gate of finger k to stripe j beside it, for dummies and diodes.
@@ -166,14 +197,31 @@ row P2 sg13_hv_pmos 16 2 0 $yP2 \
 row P2L sg13_hv_pmos 16 2 -23.51 $yP2 {vin vin} {vin}   ;# dummy
 row P2R sg13_hv_pmos 16 2  23.51 $yP2 {vin vin} {vin}   ;# dummy
 
-# P1: p1 group (outp diode1 outp source1 outp) and p2 group (mixp diode2 source2 mixp)
-set yP1 -17.5
-row P1 sg13_hv_pmos 16 2 0 $yP1 \
-    {vin vin op vin p1 vin op vin low vin op vin op vin p2 vin boost vin op vin vin} \
-    [list vin {*}[lrepeat 10 p1] {*}[lrepeat 8 p2] vin]   ;# w=32u ng=2, w=96u ng=6, w=64u ng=4: 16 um fingers
+# P1: p1 and p2 mirrors in three rows of 8 um fingers
+# The outer rows cross p1 and p2 over the axis, and the middle row holds the
+# third diode1 and outp fingers and both sources. Every row ends in a drain, so
+# its dummies and the two halves of the middle row stand 0.6 um apart. The
+# rows are 11 um apart, so p1 and p2 share their centre in y.
+set top_gates {topc 1 botc 0}
+set bottom_gates {topc 0 botc 1}
+set yP1A -13.8
+row P1AL sg13_hv_pmos 8 8 -21.85 $yP1A {vin vin} {vin} $top_gates                    ;# dummy
+row P1A  sg13_hv_pmos 8 8   0.0  $yP1A {p1 vin op vin p2} {p1 p1 p2 p2} $top_gates  ;# xdiode1 xoutp | xmixp xdiode2
+row P1AR sg13_hv_pmos 8 8  21.85 $yP1A {vin vin} {vin} $top_gates                    ;# dummy
+
+set yP1B -24.8
+row P1BL sg13_hv_pmos 8 8 -22.3  $yP1B {vin vin} {vin} $bottom_gates             ;# dummy
+row P1B  sg13_hv_pmos 8 8  -8.83 $yP1B {op vin p1} {p1 p1} $bottom_gates         ;# xoutp xdiode1
+row P1B2 sg13_hv_pmos 8 8   8.83 $yP1B {boost vin low} {p2 p1} $bottom_gates     ;# xsource2 | xsource1
+row P1BR sg13_hv_pmos 8 8  22.3  $yP1B {vin vin} {vin} $bottom_gates             ;# dummy
+
+set yP1C -35.8
+row P1CL sg13_hv_pmos 8 8 -21.85 $yP1C {vin vin} {vin} $top_gates                    ;# dummy
+row P1C  sg13_hv_pmos 8 8   0.0  $yP1C {p2 vin op vin p1} {p2 p2 p1 p1} $top_gates  ;# xdiode2 xmixp | xoutp xdiode1
+row P1CR sg13_hv_pmos 8 8  21.85 $yP1C {vin vin} {vin} $top_gates                    ;# dummy
 
 # P3: small PMOS
-set yP3 -33.0
+set yP3 -47.3
 row TAIL sg13_hv_pmos 2 2    -8.0 $yP3 {vbn vin tail vin} {pbias pbias pbias}   ;# xbiasn w=2u, xtail w=4u ng=2: unit sources
 row STKP sg13_hv_pmos 1 8    21.0 $yP3 {vbp vin} {vbp}                          ;# xstackp w=1u l=8u
 row CASP sg13_hv_pmos 4 0.45  5.5 $yP3 {op out op out op} {vbp vbp vbp vbp} {topc 0 botc 1}   ;# xcasp w=16u ng=4
@@ -181,21 +229,38 @@ row HOLD sg13_hv_pmos 2 0.45  9.5 $yP3 {out vin} {run} {topc 0 botc 1}          
 row RUNP sg13_hv_pmos 1 0.45 12.0 $yP3 {vin run} {run_n} {topc 1 botc 0}        ;# xrunp w=1u
 
 # N2: cascodes under one gate strap
-set yN2 -41.0
-set top_gates {topc 1 botc 0}
-row CAS1 sg13_hv_nmos 4 0.45 -15.84 $yN2 {c1 p1 c1 p1 c1 p1 c1} [lrepeat 6 vbn] $top_gates   ;# xcasc1 w=24u ng=6
+set yN2 -55.3
+row CAS1 sg13_hv_nmos 4 0.45 -20.82 $yN2 [list {*}[lrepeat 9 c1 p1] c1] [lrepeat 18 vbn] $top_gates   ;# xcasc1 w=72u ng=18
 row CASN sg13_hv_nmos 4 0.45 0 $yN2 \
-    [list {*}[lrepeat 15 cc out] cc] [lrepeat 30 vbn] $top_gates                             ;# xcasn w=120u ng=30
-row CAS2 sg13_hv_nmos 4 0.45 15.84 $yN2 {c2 p2 c2 p2 c2 p2 c2} [lrepeat 6 vbn] $top_gates    ;# xcasc2 w=24u ng=6
+    [list {*}[lrepeat 15 cc out] cc] [lrepeat 30 vbn] $top_gates                                       ;# xcasn w=120u ng=30
+row CAS2 sg13_hv_nmos 4 0.45 18.33 $yN2 [list {*}[lrepeat 6 c2 p2] c2] [lrepeat 12 vbn] $top_gates    ;# xcasc2 w=48u ng=12
 
-# N1: d1 group (mixn load1 copy1p sink1 mixn) and d2 group (outn load2 outn copy2p outn sink2)
-set yN1 -48.5
-row N1 sg13_hv_nmos 8 2 0 $yN1 \
-    {vss vss cc vss d1 vss c1 vss boost vss cc vss cc vss d2 vss cc vss c2 vss cc vss low vss vss} \
-    [list vss {*}[lrepeat 10 d1] {*}[lrepeat 12 d2] vss]   ;# w=16u ng=2, w=32u ng=4, w=48u ng=6: 8 um fingers
+# N1: d1 and d2 mirrors in three rows of 8 um fingers
+# Every pair of fingers shares a drain, and a cc pair where d1 meets d2 holds one
+# xmixn and one xoutn finger. Each net has five fingers in either outer row and
+# four in N1B, placed so that they balance about the axis, and the rows lie
+# 10.8 um apart, so d1 and d2 share their centre in x and y.
+set yN1A -62.9
+row N1A sg13_hv_nmos 8 4 0 $yN1A \
+    {vss vss c1 vss cc vss cc vss cc vss c2 vss vss} \
+    {vss d1 d1 d1 d1 d1 d2 d2 d2 d2 d2 vss} $top_gates   ;# pairs: xcopy1p, xmixn, xmixn and xoutn, xoutn, xcopy2p
+
+set yN1B -73.7
+row N1B sg13_hv_nmos 8 4 0 $yN1B \
+    {vss vss low vss d1 vss d2 vss boost vss vss} \
+    {vss d2 d2 d1 d1 d2 d2 d1 d1 vss} $bottom_gates   ;# pairs: xsink2, xload1, xload2, xsink1
+
+set yN1C -84.5
+row N1C sg13_hv_nmos 8 4 0 $yN1C \
+    {vss vss cc vss c2 vss c1 vss c1 vss cc vss vss} \
+    {vss d2 d2 d2 d2 d1 d1 d1 d1 d2 d1 vss} $top_gates   ;# pairs: xoutn, xcopy2p, xcopy1p, xcopy1p, xoutn and xmixn
+
+# subtraction idle, sources up to the strip under N1C
+set yIdle -91.6
+row IDLE sg13_hv_nmos 1 12 0 $yIdle {boost vss low} {nbias nbias} $bottom_gates   ;# xidle1 | xidle2
 
 # N3: small NMOS, gates on top and sources down to the substrate strip
-set yN3 -56.0
+set yN3 -93.8
 row SH1   sg13_hv_nmos 1 0.45 -20.085 $yN3 {c1 vss}   {run_n} $top_gates   ;# xshunt1 w=1u
 row STKN  sg13_hv_nmos 1 5    -12.0   $yN3 {vbn vss}  {vbn}   $top_gates   ;# xstackn w=1u l=5u
 row SH4   sg13_hv_nmos 1 0.45  -6.395 $yN3 {tail vss} {run_n} $top_gates   ;# xshunt4 w=1u
@@ -205,8 +270,8 @@ row BIASP sg13_hv_nmos 1 2     18.0   $yN3 {vbp vss}  {nbias} $top_gates   ;# xb
 row SH2   sg13_hv_nmos 1 0.45  20.915 $yN3 {c2 vss}   {run_n} $top_gates   ;# xshunt2 w=1u
 
 # input pair: common-centroid quad in its own well, a dummy apart at each row end
-set yQA -63.5
-set yQB -70.0
+set yQA -101.3
+set yQB -107.8
 row QA sg13_hv_pmos 4 2 0 $yQA {d1 tail_sense d2} {ref fb}   ;# xpair1 | xpair2, w=8u ng=2: 4 um fingers
 row QB sg13_hv_pmos 4 2 0 $yQB {d2 tail_sense d1} {fb ref}   ;# xpair2 | xpair1
 foreach {name x y} [list QAL -4.47 $yQA QAR 4.47 $yQA QBL -4.47 $yQB QBR 4.47 $yQB] {
@@ -215,10 +280,16 @@ foreach {name x y} [list QAL -4.47 $yQA QAR 4.47 $yQA QBL -4.47 $yQB QBR 4.47 $y
 
 # sense resistor beside the quad
 set xR -9.5
-set yR -64.5
+set yR -102.3
 place [device rppd 1 7.6 1 {bar 0 guard 0}] $xR $yR   ;# xrsense w=1u l=7.6u, 2 kOhm
 set y_resistor_top [expr {$yR + 4.04}]
 set y_resistor_bottom [expr {$yR - 4.04}]
+
+# tie strips between rows
+set y_well_tap -19.3
+set y_ntap -41.1
+set y_substrate_upper -68.3
+set y_substrate_lower -89.8
 
 # spine of each net between rows
 array set spine_x {
@@ -238,17 +309,43 @@ set track_y(P2,low)   [track P2 low   -1.5 $spine_x(low)]
 foreach name {P2L P2 P2R} {set track_y(P2,vin) [track $name vin -4.5 $spine_x(vin)]}
 metal2_run $spine_x(vin) [stripe_x P2R 1] $track_y(P2,vin)
 
-# P1 wiring
-gates P1 1 10 top
-gates P1 11 18 top
-tie P1 0 0 top
-tie P1 19 20 top
-set track_y(P1,vin)   [track P1 vin    6.0 $spine_x(vin)]
-set track_y(P1,p1)    [track P1 p1     4.0 $spine_x(p1)]
-set track_y(P1,p2)    [track P1 p2     2.0 $spine_x(p2)]
-set track_y(P1,op)    [track P1 op     0.0 $spine_x(op)]
-set track_y(P1,low)   [track P1 low   -2.0 $spine_x(low)]
-set track_y(P1,boost) [track P1 boost -4.0 $spine_x(boost)]
+# P1 wiring, upper row
+gates P1A 0 1 top
+gates P1A 2 3 top
+tie P1A 0 0 top
+tie P1A 3 4 top
+tie P1AL 0 0 top
+tie P1AR 0 1 top
+set gate_y(P1A,p1)   [gate_track P1A top 0 $spine_x(p1) $spine_x(p1)]
+set gate_y(P1A,p2)   [gate_track P1A top 0 $spine_x(p2) $spine_x(p2)]
+set track_y(P1A,op)  [track P1A op 0.0 $spine_x(op)]
+foreach name {P1AL P1A P1AR} {rail $name vin $y_well_tap}
+
+# P1 wiring, middle row
+gates P1B 0 1 bottom
+gates P1B2 0 0 bottom
+gates P1B2 1 1 bottom
+tie P1B 1 2 bottom
+tie P1BL 0 0 bottom
+tie P1BR 0 1 bottom
+set gate_y(P1B,p1)    [gate_track P1B bottom 0 $spine_x(p1) $spine_x(p1) 9.5]
+set gate_y(P1B,p2)    [gate_track P1B2 bottom 1 $spine_x(p2) 8.0]
+set track_y(P1B,op)    [track P1B op      1.5 $spine_x(op)]
+set track_y(P1B,boost) [track P1B2 boost  0.0 $spine_x(boost)]
+set track_y(P1B,low)   [track P1B2 low   -1.5 $spine_x(low)]
+foreach name {P1BL P1B P1B2 P1BR} {rail $name vin $y_well_tap}
+
+# P1 wiring, lower row
+gates P1C 0 1 top
+gates P1C 2 3 top
+tie P1C 0 0 top
+tie P1C 3 4 top
+tie P1CL 0 0 top
+tie P1CR 0 1 top
+set gate_y(P1C,p1)   [gate_track P1C top 0 $spine_x(p1) 1.0]
+set gate_y(P1C,p2)   [gate_track P1C top 1 $spine_x(p2) -1.0]
+set track_y(P1C,op)  [track P1C op 0.0 $spine_x(op)]
+foreach name {P1CL P1C P1CR} {rail $name vin $y_ntap}
 
 # P3 wiring
 set y_pbias [gates TAIL 0 2 top]
@@ -259,7 +356,7 @@ tie STKP 0 0 top
 
 # Bring vbp to the cascode gates.
 set y_cascode_gates [gates CASP 0 3 bottom]
-set y_vbp -36.6
+set y_vbp -50.9
 stack [row_get CASP x] $y_cascode_gates
 metal3_run [row_get CASP x] $y_cascode_gates $y_vbp
 via2 [row_get CASP x] $y_vbp
@@ -268,7 +365,7 @@ metal2_run [row_get CASP x] $spine_x(vbp) $y_vbp
 # Join run from the drain of xrunp to the gate of xhold.
 set hold_gate [pad HOLD 0 bottom]
 stack {*}$hold_gate
-set y_run -36.0
+set y_run -50.3
 stack [stripe_x RUNP 1] $yP3
 metal3_run [stripe_x RUNP 1] $yP3 $y_run
 via2 [stripe_x RUNP 1] $y_run
@@ -281,7 +378,6 @@ rect m1 [lindex $runp_gate 0] [expr {[lindex $runp_gate 1] - 0.15}] \
 stack $spine_x(run_n) [lindex $runp_gate 1]
 
 # Lift the P3 sources to the well tie above them.
-set y_ntap -26.8
 foreach {name j} {TAIL 1 TAIL 3 HOLD 1 RUNP 0 STKP 1} {
     stack [stripe_x $name $j] $yP3
     metal3_run [stripe_x $name $j] $yP3 $y_ntap
@@ -292,7 +388,7 @@ foreach {name j} {TAIL 1 TAIL 3 HOLD 1 RUNP 0 STKP 1} {
 set half_length [expr {0.45 / 2.0 - 0.02}]
 set y_vbn [strap_y CAS1 top]
 rect m1 [expr {[gate_x CAS1 0] - $half_length}] [expr {$y_vbn - 0.15}] \
-    [expr {[gate_x CAS2 5] + $half_length}] [expr {$y_vbn + 0.15}]
+    [expr {[gate_x CAS2 11] + $half_length}] [expr {$y_vbn + 0.15}]
 set track_y(N2,p1)  [track CAS1 p1   0.8 $spine_x(p1)]
 set track_y(N2,c1)  [track CAS1 c1  -0.8 $spine_x(c1)]
 set track_y(N2,out) [track CASN out  0.8 $spine_x(out)]
@@ -300,20 +396,52 @@ set track_y(N2,cc)  [track CASN cc  -0.8 $spine_x(cc)]
 set track_y(N2,p2)  [track CAS2 p2   0.8 $spine_x(p2)]
 set track_y(N2,c2)  [track CAS2 c2  -0.8 $spine_x(c2)]
 
-# N1 wiring
-set y_d_gates [gates N1 1 10 bottom]
-gates N1 11 22 bottom
-tie N1 0 0 top
-tie N1 23 24 top
-set track_y(N1,vss)   [track N1 vss    3.15 {-30.0 30.0}]
-set track_y(N1,c1)    [track N1 c1     2.25 $spine_x(c1)]
-set track_y(N1,cc)    [track N1 cc     1.35 $spine_x(cc)]
-set track_y(N1,boost) [track N1 boost  0.45 $spine_x(boost)]
-set track_y(N1,low)   [track N1 low   -0.45 $spine_x(low)]
-set track_y(N1,d1)    [track N1 d1    -1.35 $spine_x(d1)]
-set track_y(N1,d2)    [track N1 d2    -2.25 $spine_x(d2)]
-set track_y(N1,c2)    [track N1 c2    -3.15 $spine_x(c2)]
-foreach x {-30.0 30.0} {square via1 $x $track_y(N1,vss) 0.2}
+# N1 wiring, upper row
+gates N1A 1 5 top
+gates N1A 6 10 top
+tie N1A 0 0 top
+tie N1A 11 12 top
+set gate_y(N1A,d1)  [gate_track N1A top 0 $spine_x(d1) $spine_x(d1)]
+set gate_y(N1A,d2)  [gate_track N1A top 0 $spine_x(d2) $spine_x(d2)]
+set track_y(N1A,c1) [track N1A c1  1.8 $spine_x(c1)]
+set track_y(N1A,cc) [track N1A cc  0.0 $spine_x(cc)]
+set track_y(N1A,c2) [track N1A c2 -1.8 $spine_x(c2)]
+rail N1A vss $y_substrate_upper
+
+# N1 wiring, middle row
+gates N1B 1 2 bottom
+gates N1B 3 4 bottom
+gates N1B 5 6 bottom
+gates N1B 7 8 bottom
+tie N1B 0 0 bottom
+tie N1B 4 4 bottom
+tie N1B 5 6 bottom
+tie N1B 9 10 bottom
+set gate_y(N1B,d1)     [gate_track N1B bottom 0 $spine_x(d1) $spine_x(d1) [stripe_x N1B 8]]
+set gate_y(N1B,d2)     [gate_track N1B bottom 1 $spine_x(d2) [stripe_x N1B 2] $spine_x(d2)]
+set track_y(N1B,low)   [track N1B low    0.9 $spine_x(low)]
+set track_y(N1B,boost) [track N1B boost -0.9 $spine_x(boost)]
+rail N1B vss $y_substrate_upper
+
+# N1 wiring, lower row
+gates N1C 1 4 top
+gates N1C 5 8 top
+gates N1C 9 9 top
+gates N1C 10 10 top
+tie N1C 0 0 top
+tie N1C 11 12 top
+set gate_y(N1C,d1)  [gate_track N1C top 0 $spine_x(d1) [stripe_x N1C 7] [gate_x N1C 10]]
+set gate_y(N1C,d2)  [gate_track N1C top 1 $spine_x(d2) [stripe_x N1C 3] [gate_x N1C 9]]
+set track_y(N1C,c2) [track N1C c2  1.8 $spine_x(c2)]
+set track_y(N1C,cc) [track N1C cc  0.0 $spine_x(cc)]
+set track_y(N1C,c1) [track N1C c1 -1.8 $spine_x(c1)]
+rail N1C vss $y_substrate_lower
+
+# idle wiring
+set y_nbias [gates IDLE 0 1 bottom]
+set track_y(IDLE,boost) [track IDLE boost 0.0 $spine_x(boost)]
+set track_y(IDLE,low)   [track IDLE low   0.0 $spine_x(low)]
+rail IDLE vss $y_substrate_lower
 
 # N3 wiring
 set y_substrate [expr {$yN3 - 1.65}]
@@ -325,6 +453,11 @@ foreach name {SH1 SH4 SH3 RUNN SH2} {
 metal2_run [gate_x SH1 0] [gate_x SH2 0] $y_run_n
 tie STKN 0 0 top
 set nbias_gate [pad BIASP 0 top]
+
+# Join the idle gates to the gate of xbiasp.
+set x_nbias [gate_x BIASP 0]
+rect m1 [gate_x IDLE 1] [expr {$y_nbias - 0.15}] [expr {$x_nbias + 0.15}] [expr {$y_nbias + 0.15}]
+rect m1 [expr {$x_nbias - 0.15}] [lindex $nbias_gate 1] [expr {$x_nbias + 0.15}] $y_nbias
 foreach name {SH1 STKN SH4 SH3 RUNN BIASP SH2} {
     set x [stripe_x $name 1]
     rect m1 [expr {$x - 0.13}] [expr {$y_substrate - 0.4}] [expr {$x + 0.13}] [expr {$yN3 - 0.3}]
@@ -355,7 +488,7 @@ foreach name {QAL QA QAR} {set track_y(QA,ts) [track $name tail_sense 0 $spine_x
 foreach name {QBL QB QBR} {set track_y(QB,ts) [track $name tail_sense 0 $spine_x(tail_sense)]}
 
 # Tie the pair's well through the outer stripes of the upper dummies.
-set y_pair_tap -60.12
+set y_pair_tap -97.92
 foreach {name j} {QAL 0 QAR 1} {
     tie $name 0 $j top
     set x [stripe_x $name $j]
@@ -369,22 +502,19 @@ metal2_run $xR $spine_x(tail) $y_resistor_top
 metal2_run $xR $spine_x(tail_sense) $y_resistor_bottom
 
 # spines
-spine $spine_x(vin) $track_y(P2,vin) $track_y(P1,vin)
-stack $spine_x(vin) 9.3
-stack $spine_x(vin) $y_ntap
+spine $spine_x(vin) $track_y(P2,vin)
+foreach y [list 9.3 $y_well_tap $y_ntap] {stack $spine_x(vin) $y}
 metal3_run $spine_x(vin) 9.3 $y_ntap
-spine $spine_x(boost) $track_y(P2,boost) $track_y(P1,boost) $track_y(N1,boost)
+spine $spine_x(boost) $track_y(P2,boost) $track_y(P1B,boost) $track_y(N1B,boost) $track_y(IDLE,boost)
 stack $spine_x(boost) [strap_y P2 bottom]
-spine $spine_x(low) $track_y(P2,low) $track_y(P1,low) $track_y(N1,low)
+spine $spine_x(low) $track_y(P2,low) $track_y(P1B,low) $track_y(N1B,low) $track_y(IDLE,low)
 stack $spine_x(low) [strap_y P2 bottom]
 spine $spine_x(tail) $track_y(P2,tail) $y_resistor_top
 stack $spine_x(tail) $yP3
 stack $spine_x(tail) $yN3
-spine $spine_x(p1) [strap_y P1 top] $track_y(P1,p1) $track_y(N2,p1)
-stack $spine_x(p1) [strap_y P1 top]
-spine $spine_x(p2) [strap_y P1 top] $track_y(P1,p2) $track_y(N2,p2)
-stack $spine_x(p2) [strap_y P1 top]
-spine $spine_x(op) $track_y(P1,op) $track_y(P3,op)
+spine $spine_x(p1) $gate_y(P1A,p1) $gate_y(P1B,p1) $gate_y(P1C,p1) $track_y(N2,p1)
+spine $spine_x(p2) $gate_y(P1A,p2) $gate_y(P1B,p2) $gate_y(P1C,p2) $track_y(N2,p2)
+spine $spine_x(op) $track_y(P1A,op) $track_y(P1B,op) $track_y(P1C,op) $track_y(P3,op)
 spine $spine_x(out) $track_y(P3,out) $track_y(N2,out)
 spine $spine_x(vbn) $yP3 $y_vbn
 stack $spine_x(vbn) $yP3
@@ -398,42 +528,45 @@ stack $spine_x(vbp) $yN3
 spine $spine_x(run) [lindex $hold_gate 1] $y_run $yN3
 stack $spine_x(run) $yN3
 spine $spine_x(run_n) [lindex $runp_gate 1] $y_run_n
-foreach net {c1 c2 cc} {
-    spine $spine_x($net) $track_y(N2,$net) $track_y(N1,$net)
-    metal3_run $spine_x($net) $track_y(N1,$net) $yN3
-    stack $spine_x($net) $yN3
-}
+spine $spine_x(c1) $track_y(N2,c1) $track_y(N1A,c1) $track_y(N1C,c1) $yN3
+spine $spine_x(c2) $track_y(N2,c2) $track_y(N1A,c2) $track_y(N1C,c2) $yN3
+spine $spine_x(cc) $track_y(N2,cc) $track_y(N1A,cc) $track_y(N1C,cc) $yN3
+foreach net {c1 c2 cc} {stack $spine_x($net) $yN3}
 foreach net {d1 d2} {
-    spine $spine_x($net) $track_y(N1,$net) $track_y(QA,$net) $track_y(QB,$net)
-    stack $spine_x($net) $y_d_gates
+    spine $spine_x($net) $gate_y(N1A,$net) $gate_y(N1B,$net) $gate_y(N1C,$net) \
+        $track_y(QA,$net) $track_y(QB,$net)
 }
 spine $spine_x(tail_sense) $track_y(QA,ts) $track_y(QB,ts) $y_resistor_bottom
 
 # wells and ties
-rect nwell -27.1 -35.7 27.1 10.5
-tap n -26.4 8.8 26.4 9.8
-tap n -26.4 [expr {$y_ntap - 0.5}] 26.4 [expr {$y_ntap + 0.5}]
-rect nwell -6.6 -73.0 6.6 -59.0
+rect nwell -27.5 -50.0 27.5 10.5
+tap n -26.8 8.8 26.8 9.8
+foreach y [list $y_well_tap $y_ntap] {tap n -26.8 [expr {$y - 0.5}] 26.8 [expr {$y + 0.5}]}
+rect nwell -6.6 -110.8 6.6 -96.8
 tap n -5.88 [expr {$y_pair_tap - 0.5}] 5.88 [expr {$y_pair_tap + 0.5}]
-tap p -30.5 11.5 30.5 12.5
-tap p -30.5 -75.0 30.5 -74.0
-tap p -30.5 -75.0 -29.5 12.5
-tap p 29.5 -75.0 30.5 12.5
-tap p -30.5 [expr {$y_substrate - 0.5}] 30.5 [expr {$y_substrate + 0.5}]
+tap p -32.2 11.5 32.2 12.5
+tap p -32.2 -112.8 32.2 -111.8
+tap p -32.2 -112.8 -31.2 12.5
+tap p 31.2 -112.8 32.2 12.5
+foreach y [list $y_substrate_upper $y_substrate_lower $y_substrate] {
+    tap p -32.2 [expr {$y - 0.5}] 32.2 [expr {$y + 0.5}]
+}
 
 # ports and the probed tail
+via1 29.0 $y_substrate_upper
+metal2_run 28.5 29.5 $y_substrate_upper
 pin vin        m3 $spine_x(vin) 0.0
-pin vss        m2 29.0 $track_y(N1,vss)
+pin vss        m2 29.0 $y_substrate_upper
 pin ref        m2 -3.3 $y_middle
 pin fb         m3 3.3 $y_middle
-pin out        m3 $spine_x(out) -37.0
-pin cc         m3 $spine_x(cc) -45.0
+pin out        m3 $spine_x(out) -51.3
+pin cc         m3 $spine_x(cc) -58.0
 pin pbias      m1 [gate_x TAIL 1] $y_pbias
 pin nbias      m1 {*}$nbias_gate
-pin boost      m3 $spine_x(boost) -30.0
-pin tail_sense m3 $spine_x(tail_sense) -66.0
-pin run_n      m3 $spine_x(run_n) -45.0
-pin tail       m3 $spine_x(tail) -45.0
+pin boost      m3 $spine_x(boost) -44.0
+pin tail_sense m3 $spine_x(tail_sense) -103.8
+pin run_n      m3 $spine_x(run_n) -58.0
+pin tail       m3 $spine_x(tail) -58.0
 
 file mkdir [file dirname $out]
 gds write $out

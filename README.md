@@ -1,6 +1,6 @@
 # bosun-rail
 
-bosun-rail is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, delivered as a hard macro for a wearable health-patch chip. It runs from 2.4 to 3.6 V between -20 and 85 C and feeds up to 10 mA into a rail that carries a 100 pF cap_cmim. The error amplifier is a PMOS source-coupled pair with adaptive biasing: current-subtraction mirrors return 0.8 of the difference of the pair's currents to its tail, so the slew current grows with the error while the quiescent tail stays at 2 uA. A PMOS source follower drives the gate of a 3 mm sg13_hv PMOS pass device, and an rhigh divider with a 4-bit trim closes the loop. The error amplifier and its mirrors are drawn in Magic from the kit's device generators (`doc/layout.rst`), and every testbench simulates its extracted netlist.
+bosun-rail is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, delivered as a hard macro for a wearable health-patch chip. It runs from 2.4 to 3.6 V between -20 and 85 C and feeds up to 10 mA into a rail that carries a 100 pF cap_cmim. The error amplifier is a PMOS source-coupled pair with adaptive biasing: current-subtraction mirrors return 0.8 of the difference of the pair's currents to its tail, so the slew current grows with the error while the quiescent tail stays near 2 uA. A PMOS source follower drives the gate of a 3 mm sg13_hv PMOS pass device, and an rhigh divider with a 4-bit trim closes the loop. The error amplifier and its mirrors are drawn in Magic from the kit's device generators (`doc/layout.rst`), and every testbench simulates its extracted netlist.
 
 ```
  en ──► enable ──on_n──► bias ──pbias, nbias──► (all blocks)
