@@ -469,3 +469,14 @@ and the gate boost answered too late. xidle1 and xidle2 now set that idle
 typical and slow_cold. The idle raises the no-load current by about 1 uA and
 the tail by about 0.3 uA. The slower d1 and d2 nodes lowered the no-load
 margin from 56 to about 50 degrees.
+
+Stability bench's transient op at fast_hot and 1 mA
+---------------------------------------------------
+
+With the long output-stage copies and the amplifier extracted, the stability
+testbench stopped at fast_hot and 1 mA with "Transient op failed, timestep
+too small", so the phase_margin row had no figure there (clean-clone .ci/run
+of 2026-12-26). Run by hand on the same deck, steps of 200, 50 and 20 ns all
+settled and gave the same 58.8 degrees, and only 100 ns failed. The
+transient op now takes 50 ns steps, and all 18 points of the testbench gave a
+figure at the three corners (signoff sim).
