@@ -110,13 +110,14 @@ The figures are from the full sign-off run named in the README, with the error
 amplifier extracted and the other blocks as schematics, where each row's worst
 corner is given. The figures below come from the benches of that run.
 
-At no load and typical the regulator draws 76.2 uA (limit 100), of which
-slew_boost takes about 4.6 uA. The phase margin is at least 48.86 degrees from
+At no load and typical the regulator draws 80.7 uA (limit 100), of which
+slew_boost takes about 4.6 uA. The phase margin is at least 49.08 degrees from
 no load to 10 mA at the three corners. It is taken with the loop broken at fb
 and at the pass-device gate, which opens the follower's sense loop too, and
 the smaller is given. Supply rejection at 100 kHz and 10 mA is at least
-35.4 dB. Start-up to 90% takes at most 15.6 us, at slow_cold. The load step
-deviates by 246 to 277 mV against a 150 mV limit and settles within 1.21 us at
-the three locked corners. At 3.6 V and -20 C the
+33.9 dB. Start-up to 90% takes at most 15.1 us, at slow_cold. Over the 30
+mismatch samples the error before trim spreads 2.87% at three sigma. The load
+step deviates by 248 to 297 mV against a 150 mV limit and settles within
+1.26 us at the three locked corners. At 3.6 V and -20 C the
 rising edge of the same step loses the output, as the step from no load does,
 and the release dips by far more than 150 mV.

@@ -455,7 +455,9 @@ and an ideal amplifier to 0.9%.
 
 The copies are now long, NMOS units of 16u/4u (W/L 4, about 1.5%) and PMOS
 units of 8u/8u (W/L 1, about 0.4%), and the NMOS copies carry 3 I1 and 2 I2,
-so the PMOS mirrors are 1 to 1. The same 40-sample run gives 2.75%.
+so the PMOS mirrors are 1 to 1. The same 40-sample run gives 2.75%, and the
+untrimmed_spread row reads 2.87% over its 30 samples (clean-clone .ci/run of
+2026-12-26, amplifier extracted).
 
 Three cuts on the way lost the output in the load step and were dropped. NMOS
 units of 4u/8u (W/L 0.5) gave 1.56% in that run, but xoutn left saturation
@@ -466,9 +468,10 @@ the short sinks' output conductance had given both subtraction diodes (about
 0.17 uA each), so boost and low sat far from conduction and the adaptive tail
 and the gate boost answered too late. xidle1 and xidle2 now set that idle
 (0.19 uA at typical), and without them the 16u/4u units lost the output at
-typical and slow_cold. The idle raises the no-load current by about 1 uA and
-the tail by about 0.3 uA. The slower d1 and d2 nodes lowered the no-load
-margin from 56 to about 50 degrees.
+typical and slow_cold. With the copy branches now at 3 I and 2 I, the idle
+and a tail about 0.3 uA higher, the no-load input current rose from 76.2 to
+80.7 uA, and the slower d1 and d2 nodes lowered the no-load margin from 56.3
+to 49.1 degrees (both clean-clone .ci/run figures, before and after).
 
 Stability bench's transient op at fast_hot and 1 mA
 ---------------------------------------------------

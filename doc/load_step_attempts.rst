@@ -2,13 +2,10 @@ Load-step attempts
 ==================
 
 The specification allows 150 mV of deviation for a load step from 0.1 to
-10 mA and back with 100 ns edges, with 80 mV as a stretch goal. The design
-with slew_boost deviates by 250 to 276 mV on the schematic (load_step bench,
-signoff sim at each corner: 257 mV at typical, 276 mV at slow_cold and
-250 mV at fast_hot, all on the falling edge), with settling of 0.81 to
-1.20 us. With the error amplifier drawn and extracted, the full run named in
-the README gives 257 mV at typical, 277 mV at slow_cold and 246 mV at
-fast_hot, again on the falling edge, with settling of 0.81 to 1.21 us. The row
+10 mA and back with 100 ns edges, with 80 mV as a stretch goal. With
+slew_boost and the error amplifier drawn and extracted, the full run named in
+the README gives 264 mV at typical, 297 mV at slow_cold and 248 mV at
+fast_hot, all on the falling edge, with settling of 0.83 to 1.26 us. The row
 stays open with these figures.
 
 Why the step and the margin pull apart

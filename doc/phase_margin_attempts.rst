@@ -8,11 +8,10 @@ paths together.
 
 The row is met on the schematic. The amplifier's tail takes no load share,
 so the fb cut is valid at every point, and k = Cc / C(out) near 1 (Cc 1.8 pF,
-Cff 1.75 pF, with a 2 uA fixed tail) holds the gate cut at 10 mA. The smallest
-margin is 48.0 degrees, at slow_cold and 10 mA, and the smallest at typical is
-49.7 degrees at 10 mA (stability bench, signoff sim at each corner, schematic
-with slew_boost idle). With the error amplifier extracted, the full run named
-in the README gives 48.86 degrees at worst, at slow_cold and 10 mA.
+Cff 1.75 pF, with a 2 uA fixed tail) holds the gate cut at 10 mA. With the error
+amplifier extracted, the full run named in the README gives 50.34 degrees at
+worst over 0.1 to 10 mA, at fast_hot and 10 mA, and 49.08 degrees with the
+divider's current alone, at fast_hot (slew_boost idle).
 
 Before the tail lost its load share, the fb cut had a right-half-plane pole
 at 10 of the 15 points, where the tracked tail closed a positive local loop
@@ -105,13 +104,11 @@ Margin with slew_boost conducting
 The project row ``phase_margin_boost`` asks for the same 45 degrees with one
 half of slew_boost held at 5 uA of output current (stability_boost bench).
 It is not met. With the design as it stands (Cd 1 pF, pull-down gain 8,
-pull-up gain 32) the 30 points of the stability_boost bench
-(``signoff sim signoff/bosun_rail.toml stability_boost --corner
-typical,slow_cold,fast_hot``, and the same figures in the full ``.ci/run``
-on a clean clone, 2026-12-25) give, on the schematic, 19.4 to
--31.8 degrees with the pull-down half held (best at slow_cold and 0.1 mA)
-and -44.1 to -126.1 degrees with the pull-up half held (worst at typical
-and 10 mA). In an earlier run two of the 30 points (fast_hot, 0.3 mA) gave
+pull-up gain 32) the 30 points of the stability_boost bench in the full
+``.ci/run`` on a clean clone (2026-12-26, error amplifier extracted, the other
+blocks schematic) give 19.6 to -30.6 degrees with the pull-down half held and
+-44.9 to -123.2 degrees with the pull-up half held (worst at typical and
+10 mA). In an earlier run two of the 30 points (fast_hot, 0.3 mA) gave
 no figure: the bench's transient operating point stopped with timestep too
 small. The bench clock now has a DC path, its integrator and hold current
 wait for the start-up, and its transient takes 20 ns steps (the bench's

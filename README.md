@@ -36,41 +36,45 @@ The trim code is two's complement on trim3..trim0. Code 0000 is the nominal tap,
 
 ## Results
 
-The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) that `.ci/run` made on a clean clone on 2026-12-25. In that run the error amplifier is its extracted layout (capacitance only, fingers merged as `doc/layout.rst` describes) and every other block is its schematic with estimated wire loads. signoff marks a row "on the schematic" whenever any block of its testbench is still a schematic, so every row below reads so, although each testbench that contains the amplifier (all but bias_start, divider_taps, divider_pole, enable_sequence and slew_boost) simulates it extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons. The trimmed_accuracy and adaptive_factor rows run their 30 mismatch samples at the typical corner, and slew_boost_idle runs 30 samples at every corner. The whole `.ci/run` took 17 min 03 s on 8 cores. The phase margin is taken with the loop broken at fb and at the pass-device gate, which opens the follower's sense loop too, and the smaller is given.
+The table below is `spec/table.md` of the full run `signoff run signoff/bosun_rail.toml` (signoff 1.6c) that `.ci/run` made on a clean clone on 2026-12-26. In that run the error amplifier is its extracted layout (capacitance only, fingers merged as `doc/layout.rst` describes) and every other block is its schematic with estimated wire loads. signoff marks a row "on the schematic" whenever any block of its testbench is still a schematic, so every row below reads so, although each testbench that contains the amplifier (all but bias_start, divider_taps, divider_pole, enable_sequence and slew_boost) simulates it extracted. The run ended SIGNOFF OPEN, so the design is not signed off. The rows not met stand in `signoff/pending` with their reasons. The trimmed_accuracy, untrimmed_spread and adaptive_factor rows run their 30 mismatch samples at the typical corner, and slew_boost_idle runs 30 samples at every corner. untrimmed_spread holds the three-sigma spread of the error before trim over those samples to 3.5%, the narrower side of the trim range. The whole `.ci/run` took 29 min 34 s on 8 cores. The phase margin is taken with the loop broken at fb and at the pass-device gate, which opens the follower's sense loop too, and the smaller is given.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code, typical corner | at most 1.5 | 0.19933 | % | typical | 0.19933 | 0.19933 | met on the schematic |
-| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code | at most 1.5 | 0.63042 | % | fast_hot | 0.080417 | 0.63042 | met on the schematic |
-| largest output excursion during the 0.1 to 10 mA step and its return, error amplifier extracted | at most 150 | 277.14 | mV | slow_cold | 245.86 | 277.14 | missed on the schematic |
-| stretch goal for the same excursion | at most 80 | 277.14 | mV | slow_cold | 245.86 | 277.14 | missed on the schematic (stretch) |
-| time from the start of either edge until the output stays within 1% of its final value, error amplifier extracted | at most 2 | 1.2096 | us | slow_cold | 0.80683 | 1.2096 | met on the schematic |
-| loop phase margin, transistors | at least 45 | 48.86 | deg | slow_cold iload=10m | 48.86 | 73.839 | met on the schematic |
-| output error from 1.2 V after trim at 27 C, 3.0 V and 1 mA, then held from 0.1 to 10 mA at the corner | at most 1.5 | 0.7633 | % | typical sample 25 | 0.0917 | 0.7633 | met on the schematic |
-| input current at no load, enabled, divider included | at most 100 | 76.185 | uA | typical | 76.185 | 76.185 | met on the schematic |
-| rejection of input ripple at 100 kHz with a 10 mA load, transistors | at least 25 | 35.44 | dB | fast_hot | 35.44 | 38.086 | met on the schematic |
-| time from enable to 90% of the output, transistors | at most 20 | 15.606 | us | slow_cold | 6.0645 | 15.606 | met on the schematic |
-| highest output during start-up | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
-| peak error amplifier tail current during start-up over its settled value | at most 10 | 2.0232 | x | fast_hot | 1.6949 | 2.0232 | met on the schematic |
-| share of the pair's current difference fed back into the tail, at full input imbalance | at most 0.9 | 0.85191 |  | typical sample 5 | 0.82235 | 0.85191 | met on the schematic |
+| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code, typical corner | at most 1.5 | 0.11133 | % | typical | 0.11133 | 0.11133 | met on the schematic |
+| output error from 1.2 V, the worst of mean error and half the peak-to-peak ripple in a transient, at no load, 0.1, 1 and 10 mA, nominal trim code | at most 1.5 | 0.29358 | % | fast_hot | 0.044333 | 0.29358 | met on the schematic |
+| largest output excursion during the 0.1 to 10 mA step and its return, error amplifier extracted | at most 150 | 297.35 | mV | slow_cold | 248.48 | 297.35 | missed on the schematic |
+| stretch goal for the same excursion | at most 80 | 297.35 | mV | slow_cold | 248.48 | 297.35 | missed on the schematic (stretch) |
+| time from the start of either edge until the output stays within 1% of its final value, error amplifier extracted | at most 2 | 1.257 | us | slow_cold | 0.83371 | 1.257 | met on the schematic |
+| loop phase margin, transistors | at least 45 | 50.343 | deg | fast_hot iload=10m | 50.343 | 69.62 | met on the schematic |
+| output error from 1.2 V after trim at 27 C, 3.0 V and 1 mA, then held from 0.1 to 10 mA at the corner | at most 1.5 | 0.3317 | % | typical sample 11 | 0.0683 | 0.3317 | met on the schematic |
+| input current at no load, enabled, divider included | at most 100 | 80.682 | uA | typical | 80.682 | 80.682 | met on the schematic |
+| rejection of input ripple at 100 kHz with a 10 mA load, transistors | at least 25 | 33.879 | dB | slow_cold | 33.879 | 36.422 | met on the schematic |
+| time from enable to 90% of the output, transistors | at most 20 | 15.116 | us | slow_cold | 5.9079 | 15.116 | met on the schematic |
+| highest output during start-up | at most 1.32 | 1.1991 | V | typical | 1.1973 | 1.1991 | met on the schematic |
+| peak error amplifier tail current during start-up over its settled value | at most 10 | 2.1358 | x | slow_cold | 1.8597 | 2.1358 | met on the schematic |
+| share of the pair's current difference fed back into the tail, at full input imbalance | at most 0.9 | 0.81839 |  | typical sample 22 | 0.79106 | 0.81839 | met on the schematic |
 | time from enable until the bias current reaches 90% of its settled value | at most 5 | 0.38459 | us | slow_cold | 0.028664 | 0.38459 | met on the schematic |
 | load-step deviation of the Verilog-A model against the transistors, parameters from block simulations at the same corner | at most 20 |  | % |  |  |  | not measured |
-| loop phase margin with only the divider's current, smaller of the fb and gate cuts | at least 45 | 56.29 | deg | typical iload=0 | 56.29 | 57.104 | met on the schematic |
-| highest output after a 10 us disable at 10 mA | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
-| time from the second enable to 90% of the output | at most 20 | 15.602 | us | slow_cold | 6.0655 | 15.602 | met on the schematic |
-| highest output while en falls and the regulator turns off at 10 mA | at most 1.32 | 1.1989 | V | typical | 1.1929 | 1.1989 | met on the schematic |
-| highest output when the amplifier output starts at 0 V | at most 1.32 | 1.1975 | V | typical | 1.1924 | 1.1975 | met on the schematic |
-| highest output while vin ramps to 2.4 or 3.6 V in 10 or 100 us with en high | at most 1.32 | 1.2006 | V | slow_cold tramp=10u vfinal=2.4 | 1.1978 | 1.2006 | met on the schematic |
-| largest output peak-to-peak from 2 us after a 1 mA load step with 10 ns edges to the end of its 6 us hold, resting at 1 and at 9 mA | at most 12 | 1.289 | mV | slow_cold level=1m | 0.042 | 1.289 | met on the schematic |
-| largest output excursion while the input falls 0.3 V in 100 ns and comes back, static load 0.1 and 10 mA | at most 150 | 60.545 | mV | slow_cold iload=10m | 40.868 | 60.545 | met on the schematic |
-| charge that slew_boost moves at out within 2 us of each input edge, both halves, idle current removed; printed only | no limit | 0.019436 | pC | typical iload=100u | 0.014964 | 0.030232 | measured on the schematic (stretch) |
-| loop phase margin with one half of slew_boost held at about 5 uA by a bench current into its input (half 1 pull-down, half 2 pull-up), smaller of the fb and gate cuts | at least 45 | -126.06 | deg | typical half=2 iload=10m | -126.06 | 19.16 | missed on the schematic |
+| loop phase margin with only the divider's current, smaller of the fb and gate cuts | at least 45 | 49.081 | deg | fast_hot iload=0 | 49.081 | 50.362 | met on the schematic |
+| highest output after a 10 us disable at 10 mA | at most 1.32 | 1.1991 | V | typical | 1.1976 | 1.1991 | met on the schematic |
+| time from the second enable to 90% of the output | at most 20 | 15.12 | us | slow_cold | 5.9086 | 15.12 | met on the schematic |
+| highest output while en falls and the regulator turns off at 10 mA | at most 1.32 | 1.2011 | V | typical | 1.1942 | 1.2011 | met on the schematic |
+| highest output when the amplifier output starts at 0 V | at most 1.32 | 1.1991 | V | typical | 1.1973 | 1.1991 | met on the schematic |
+| highest output while vin ramps to 2.4 or 3.6 V in 10 or 100 us with en high | at most 1.32 | 1.2031 | V | fast_hot tramp=100u vfinal=3.6 | 1.199 | 1.2031 | met on the schematic |
+| largest output peak-to-peak from 2 us after a 1 mA load step with 10 ns edges to the end of its 6 us hold, resting at 1 and at 9 mA | at most 12 | 2.545 | mV | slow_cold level=1m | 0.03 | 2.545 | met on the schematic |
+| three sigma of the output error before trim at 27 C, 3.0 V and 1 mA over the mismatch samples, at most the trim range's narrower side, so that a three-sigma sample trims to within half a step | at most 3.5 | 2.8722 | % | typical, 3sigma of 30 samples | -3.4098 | 2.8722 | met on the schematic |
+| largest output excursion while the input falls 0.3 V in 100 ns and comes back, static load 0.1 and 10 mA | at most 150 | 70.869 | mV | slow_cold iload=10m | 51.96 | 70.869 | met on the schematic |
+| time from the start of either input edge until the output stays within 1% of its final value, static load 0.1 and 10 mA | at most 2 | 1.0388 | us | slow_cold iload=100u | 0.73178 | 1.0388 | met on the schematic |
+| largest output excursion during a 0 to 10 mA step and its return from no load at all, 100 ns edges, error amplifier extracted | at most 150 |  | mV |  |  |  | not measured |
+| time from the start of either edge of the step from no load until the output stays within 1% of its final value | at most 2 |  | us |  |  |  | not measured |
+| charge that slew_boost moves at out within 2 us of each input edge, both halves, idle current removed; printed only | no limit | 0.019522 | pC | typical iload=100u | 0.01495 | 0.030431 | measured on the schematic (stretch) |
+| loop phase margin with one half of slew_boost held at about 5 uA by a bench current into its input (half 1 pull-down, half 2 pull-up), smaller of the fb and gate cuts | at least 45 | -123.15 | deg | typical half=2 iload=10m | -123.15 | 19.644 | missed on the schematic |
 | net static current from slew_boost into out, from a transient, with the amplifier output held at its 0.1 mA level | at most 20 | 34.199 | nA | fast_hot sample 14 | 0.080922 | 34.199 | missed on the schematic |
-| highest ref_soft while run_n still holds the amplifier off | at most 10 | 0.018654 | mV | fast_hot | 0.013906 | 0.018654 | met on the schematic |
+| highest ref_soft while run_n still holds the amplifier off | at most 10 | 0.018468 | mV | fast_hot | 0.013826 | 0.018468 | met on the schematic |
 | worst tap ratio against 0.5 / (1 + 0.005 code) over the 16 codes | at most 0.05 | 0.012008 | % | typical | 0.012008 | 0.012008 | met on the schematic |
 | pole of the feedback node at the worst trim code | at least 50 | 199.78 | MHz | slow_cold | 199.78 | 241.43 | met on the schematic |
 
-This change adds three rows that the table above does not hold yet, because the clean-clone run of this change had not finished when the change was committed. line_step_settling (at most 2 us after each input edge, 0.1 and 10 mA) gave 0.249 to 0.381 us over its six points, worst at slow_cold and 0.1 mA, in a `signoff sim` run of the line_step bench at the three corners (error amplifier extracted, other blocks schematic). no_load_step_deviation and no_load_step_settling (the same step from no load at all) give no figure: at typical the run stops with timestep too small 30 ns into the rising load edge, because revision 2's halves answer each other's charge and the output is lost. Both stand in `signoff/pending` with revision 3 of slew_boost, which is not built in transistors yet (`doc/load_step_attempts.rst`, attempts 16 to 19).
+no_load_step_deviation and no_load_step_settling (the same step from no load at all) give no figure: the run stops with timestep too small 31 to 50 ns into the rising load edge at the three corners, because revision 2's halves answer each other's charge and the output is lost. Both stand in `signoff/pending` with revision 3 of slew_boost, which is not built in transistors yet (`doc/load_step_attempts.rst`, attempts 16 to 19).
 
 The load step misses its row on the falling edge at every locked corner. At 3.6 V and -20 C the rising edge of the same step loses the output, as the step from no load does, and the release dips by far more than 150 mV. No bench of the project holds that crossing yet. The attempts are recorded in `doc/load_step_attempts.rst`. The load step at typical is plotted in `doc/load_step.png`, drawn by `scripts/plot_load_step.tcl` from the load_step bench of the same run, with the error amplifier extracted.
 
@@ -80,7 +84,7 @@ The drawn amplifier has its own configuration, `signoff/error_amp.toml`, whose r
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| share of the pair's current difference fed back into the tail, at full input imbalance, drawn and extracted | at most 0.9 | 0.85869 |  | typical sample 24 | 0.80907 | 0.85869 | met |
+| share of the pair's current difference fed back into the tail, at full input imbalance, drawn and extracted | at most 0.9 | 0.82785 |  | typical sample 1 | 0.78275 | 0.82785 | met |
 
 ![Error amplifier layout](doc/error_amp_layout.png)
 
