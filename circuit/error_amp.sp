@@ -10,7 +10,7 @@ xtail tail pbias vin vin sg13_hv_pmos w=4u l=2u ng=2   $ two unit sources, 2 uA 
 xrsense tail tail_sense vss rppd w=1u l=7.6u    $ 2 kOhm, 4 mV at the quiescent tail, 20 mV at five times it
 
 * diode loads
-xload1 d1 d1 vss vss sg13_hv_nmos w=16u l=4u ng=2   $ W/L 4, long: 1.5% current match where 16u/2u gave 2.6%
+xload1 d1 d1 vss vss sg13_hv_nmos w=16u l=4u ng=2   $ W/L 4, long for a 1.5% current match
 xload2 d2 d2 vss vss sg13_hv_nmos w=16u l=4u ng=2   $ matched to xload1
 
 * copies of I1 and I2
@@ -36,7 +36,7 @@ xfeed2 tail low vin vin sg13_hv_pmos w=64u l=2u ng=4     $ four of five fingers,
 * subtraction idle
 * Both subtraction diodes idle at about 0.2 uA, so boost and low sit at the
 * edge of conduction and the adaptive tail and the gate boost answer within a
-* load edge. Without it the load step lost the output at typical and slow_cold.
+* load edge. Without it the load step loses the output at typical and slow_cold.
 xidle1 boost nbias vss vss sg13_hv_nmos w=1u l=12u ng=1   $ a sixth of a unit sink
 xidle2 low nbias vss vss sg13_hv_nmos w=1u l=12u ng=1     $ matched to xidle1
 
@@ -50,11 +50,9 @@ xstackp vbp vbp vin vin sg13_hv_pmos w=1u l=8u ng=1    $ long diode puts the PMO
 * Cross-coupled copies add 2 I1 + 2 I2 to both branches, so the cascodes run
 * at 5 I for a low Cc input impedance while the integral gain stays at 1.
 * Each branch's copy error therefore appears five times against the signal
-* I1 - I2, so the copies are long. With 16u/2u NMOS and 32u/2u PMOS units they
-* spread the error before trim to 5% at three sigma. The NMOS copies stay at
-* W/L 4. At W/L 0.5 xoutn left saturation with cc near 0.2 V during the load
-* step and pushed out the wrong way, and at W/L 2 the load step lost the
-* output as well.
+* I1 - I2, so the copies are long. Keep the NMOS copies at W/L 4, because
+* xoutn must stay saturated with cc near 0.2 V during a load step, or the
+* amplifier pushes out the wrong way and the output is lost.
 xoutp op p1 vin vin sg13_hv_pmos w=24u l=8u ng=3        $ 3 I1
 xmixp op p2 vin vin sg13_hv_pmos w=16u l=8u ng=2        $ 2 I2, cancels xmixn at out
 xcasp out vbp op vin sg13_hv_pmos w=16u l=0.45u ng=4    $ wide cascode, low saturation voltage up to the 30 uA of full imbalance
