@@ -99,13 +99,12 @@ proc track {name net dy {xs {}}} {
     return $y
 }
 
-# Strap the gate contacts of fingers k0 to k1 in metal1, k1 in row last if given.
-proc gates {name k0 k1 side {last {}}} {
-    if {$last eq {}} {set last $name}
+# Strap the gate contacts of fingers k0 to k1 in metal1.
+proc gates {name k0 k1 side} {
     set half_length [expr {[row_get $name l] / 2.0 - 0.02}]
     set y [strap_y $name $side]
     rect m1 [expr {[gate_x $name $k0] - $half_length}] [expr {$y - 0.15}] \
-        [expr {[gate_x $last $k1] + $half_length}] [expr {$y + 0.15}]
+        [expr {[gate_x $name $k1] + $half_length}] [expr {$y + 0.15}]
     return $y
 }
 
@@ -528,10 +527,10 @@ stack $spine_x(vbp) $yN3
 spine $spine_x(run) [lindex $hold_gate 1] $y_run $yN3
 stack $spine_x(run) $yN3
 spine $spine_x(run_n) [lindex $runp_gate 1] $y_run_n
-spine $spine_x(c1) $track_y(N2,c1) $track_y(N1A,c1) $track_y(N1C,c1) $yN3
-spine $spine_x(c2) $track_y(N2,c2) $track_y(N1A,c2) $track_y(N1C,c2) $yN3
-spine $spine_x(cc) $track_y(N2,cc) $track_y(N1A,cc) $track_y(N1C,cc) $yN3
-foreach net {c1 c2 cc} {stack $spine_x($net) $yN3}
+foreach net {c1 c2 cc} {
+    spine $spine_x($net) $track_y(N2,$net) $track_y(N1A,$net) $track_y(N1C,$net) $yN3
+    stack $spine_x($net) $yN3
+}
 foreach net {d1 d2} {
     spine $spine_x($net) $gate_y(N1A,$net) $gate_y(N1B,$net) $gate_y(N1C,$net) \
         $track_y(QA,$net) $track_y(QB,$net)
